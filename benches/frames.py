@@ -1,0 +1,59 @@
+"""Reads a whole-coder run written by wrdata and pairs each frame's input with its code."""
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from tools import g711  # noqa: E402
+
+CLOCK_S = 7.8125e-6
+READY_EDGE = 102          # falling edges from reset release to ready
+RESET_RELEASE_S = 1.005e-6
+
+
+def load(path):
+    if not os.path.exists(path):
+        sys.exit(f"{path}: missing; the simulation wrote no data")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        sys.exit(f"{path}: garbled data")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def value_at(trace, name, when):
+    return float(np.interp(when, trace["time"], trace[name]))
+
+
+def character_at(trace, when, vdd):
+    bits = 0
+    for bit in range(7, -1, -1):
+        level = value_at(trace, f"v(code{bit})", when)
+        if vdd * 0.2 < level < vdd * 0.8:
+            sys.exit(f"code{bit} at {when:.6e} s is {level:.3f} V, neither low nor high")
+        bits = (bits << 1) | (level > vdd / 2)
+    return bits
+
+
+def first_falling_edge_after(time_s):
+    return int(np.floor(time_s / CLOCK_S)) + 1
+
+
+def frames(trace, vdd, sample_delay_s, count):
+    """Yields (input in units, character) for frames 0..count-1 after ready."""
+    ready_edge = first_falling_edge_after(RESET_RELEASE_S) + READY_EDGE - 1
+    for frame in range(count):
+        strobe = (ready_edge + 7 + 16 * frame + 0.5) * CLOCK_S
+        sample = strobe + sample_delay_s
+        units = (value_at(trace, "v(vin)", sample) - value_at(trace, "v(agnd)", sample)) \
+            / g711.FULL_SCALE_V * g711.MAX_UNITS
+        out = (ready_edge + 16 * (frame + 1) + 0.5) * CLOCK_S
+        if out > trace["time"][-1]:
+            sys.exit(f"frame {frame} ends after the simulation")
+        if value_at(trace, "v(valid)", out) < vdd / 2:
+            sys.exit(f"frame {frame}: valid is low when its code should be out")
+        yield frame, sample, units, character_at(trace, out, vdd)

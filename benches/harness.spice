@@ -1,0 +1,18 @@
+* SUPPLY, REFERENCE, CLOCK, RESET
+.param tclk=7.8125u
+vdd vdd 0 {vdd}
+vrefsrc vref_s 0 {vref}
+rref vref_s vref 100
+vclk clk_s 0 pulse(0 {vdd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 {vdd} 0.1u {vdd} 0.105u 0 1u 0 1.005u {vdd})
+rrst rst_s rst_n 1k
+
+* ANALOG GROUND LOAD AND INPUT SOURCE IMPEDANCE
+cagnd agnd 0 50p
+ragnd agnd 0 100k
+rin vin_s vin 1k
+
+xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti5 ti4 ti3 ti2
++ ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
++ vdd 0 dromu

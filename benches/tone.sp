@@ -1,0 +1,19 @@
+dromu tone: 810 Hz at -10 dBm0 through the whole coder
+.include spice/dromu.spice
+.include benches/harness.spice
+.include benches/pins_idle.spice
+.param amp={0.6*10**(-3.17/20)*10**(-10/20)}
+.param fsig=810
+* rising zero crossing 0.2 us after the last tracking strobe of the fifth frame
+.param tcross={(109.5+16*4)*tclk+0.2u}
+bsig vin_s 0 v=v(agnd)+{amp}*sin(2*pi*{fsig}*(time-{tcross}))
+
+.control
+set num_threads=1
+save vin agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready
+tran 20n 2.31m 0 200n
+set wr_singlescale
+set wr_vecnames
+wrdata tone.dat v(vin) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)
+.endc
+.end
