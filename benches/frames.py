@@ -43,17 +43,34 @@ def first_falling_edge_after(time_s):
     return int(np.floor(time_s / CLOCK_S)) + 1
 
 
-def frames(trace, vdd, sample_delay_s, count):
-    """Yields (input in units, character) for frames 0..count-1 after ready."""
-    ready_edge = first_falling_edge_after(RESET_RELEASE_S) + READY_EDGE - 1
-    for frame in range(count):
-        strobe = (ready_edge + 7 + 16 * frame + 0.5) * CLOCK_S
+def ready_edge(edges=READY_EDGE):
+    return first_falling_edge_after(RESET_RELEASE_S) + edges - 1
+
+
+def frames(trace, vdd, sample_delay_s, count, first=0, edges=READY_EDGE):
+    """Yields (frame, sample time, input in units, character) for frames after ready."""
+    for frame in range(first, first + count):
+        strobe = (ready_edge(edges) + 7 + 16 * frame + 0.5) * CLOCK_S
         sample = strobe + sample_delay_s
         units = (value_at(trace, "v(vin)", sample) - value_at(trace, "v(agnd)", sample)) \
             / g711.FULL_SCALE_V * g711.MAX_UNITS
-        out = (ready_edge + 16 * (frame + 1) + 0.5) * CLOCK_S
+        out = (ready_edge(edges) + 16 * (frame + 1) + 0.5) * CLOCK_S
         if out > trace["time"][-1]:
             sys.exit(f"frame {frame} ends after the simulation")
         if value_at(trace, "v(valid)", out) < vdd / 2:
             sys.exit(f"frame {frame}: valid is low when its code should be out")
         yield frame, sample, units, character_at(trace, out, vdd)
+
+
+def toggle_mv(trace, vdd, sample_delay_s, count, first=0, edges=READY_EDGE):
+    """Input where the sign bit toggles, midway between the highest input coded
+    negative and the lowest coded positive; None when it never toggled."""
+    negative, positive = [], []
+    for _, _, units, character in frames(trace, vdd, sample_delay_s, count, first, edges):
+        (positive if character & 0x80 else negative).append(g711.units_to_mv(units))
+    if not negative or not positive:
+        return None, negative, positive
+    if max(negative) > min(positive):
+        print(f"sign not monotonic: {max(negative):+.4f} mV coded negative, "
+              f"{min(positive):+.4f} mV coded positive", file=sys.stderr)
+    return (max(negative) + min(positive)) / 2, negative, positive
