@@ -21,6 +21,9 @@ spice/cap_array.spice: spice/cap_array.py
 
 spice: spice/cap_array.spice
 
+VENV := $(CURDIR)/build/venv/bin
+export PATH := $(if $(wildcard $(VENV)),$(VENV):,)$(PATH)
+
 test:
 	python3 -m pytest -q tests
 

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had no part in it and had only
+the specification, the limits and the plan. They worked cases by hand and ran no
+simulation. A second reading of the plan raised two more cases (11 and 12 below).
+The table keeps each finding with its failing case, its severity, the fix taken in
+the design and the test or run that covers it. Where a row names a bench, the figure
+comes from the schematic with estimated wire loads; the array is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss, 1.62 V, -40 C a plain transmission gate is off near AGND, and three
+       gates were in series, so small inputs sampled about 0.13 V off.
+     - blocker
+     - The input mux is folded into a T-switch with a vin leg and an AGND leg
+       (two gates in series). The gates are specified to conduct over the whole
+       range at slow_cold, under 5 kOhm.
+     - Project row ``switch_ron_slow_cold``; ``coder_every_corner`` at slow_cold.
+   * - 2
+     - The bias capacitor moved with the trial, so every level sat 2 units high
+       and code (0,1) at 3 units.
+     - serious
+     - The bias capacitor rests one string step inside (t15 or t1, through the tap
+       mux) and steps out to vref or vss at the first trial, the forced-code path
+       included.
+     - ``levels_low``; project row ``first_level`` (pending until the levels bench
+       runs in CI).
+   * - 3
+     - A whole-coder row of one code was tighter than the specification in
+       segment 0, where a code is 147 uV and the levels may move by 0.8 mV.
+     - blocker
+     - The rows measure how far an input lies outside its code's ideal interval,
+       in units of the allowance at that level (``tools/g711.py``, ``miss``).
+     - ``coder_every_corner``, ``coder_tone_tt``.
+   * - 4
+     - A zero crossing between the sign strobe and the sample left up to 2.6 mV of
+       the new sign coded as zero of the old sign.
+     - serious
+     - The rest level follows every tracking strobe as soon as the latch has
+       decided, the sample is taken at a fixed delay after the last strobe, and a
+       check strobe at R8 forces the smallest magnitude when the held sample
+       disagrees.
+     - ``coder_tone_tt``, phased so that a zero crossing falls 0.2 us after R7.
+   * - 5
+     - A trim step taken from the tail current drifts with temperature, so a
+       5 mV seed trimmed at 25 C missed by up to 2.3 mV at 125 C.
+     - serious
+     - Constant-gm preamp bias on res_high_po, and a trim unit current of vref
+       across a matched res_high_po.
+     - ``offset_drift``; project row ``offset_drift_seeds`` on the eight seeds.
+   * - 6
+     - The binary trim search leaves a one-sided residue of 0 to 1 LSB.
+     - serious
+     - A half-LSB cell is switched in at ready.
+     - ``offset_cal`` and ``offset_cal_stretch`` over the seeds at every corner.
+   * - 7
+     - Junction leakage on top at 125 C droops the held sample by up to 0.59 mV.
+     - serious
+     - Junctions on top are balanced between n and p to a net under 5 pA.
+     - Project row ``switch_droop_fast_hot``; ``levels_low`` at fast_hot.
+   * - 8
+     - One frame per forced code made the levels bench 254 frames long.
+     - serious
+     - The levels bench samples AGND once for each segment and polarity and steps
+       that segment's 16 codes inside one hold.
+     - The CI run time.
+   * - 9
+     - ``top`` passes a rail by about 0.1 V during a rest move at full scale.
+     - minor
+     - The sampling switch must withstand it.
+     - The slow-cold crossing run (not run yet).
+   * - 10
+     - At fast_hot the full-scale gain holds only while the parasitic on ``top``
+       stays under about 120 fF.
+     - minor
+     - The budget bounds the sampling switch and the preamp's input pair.
+     - ``fs_gain`` at fast_hot.
+   * - 11
+     - The sign followed the held decision at R8, which includes a pedestal that
+       calibration never trims, so the sign could toggle outside +-0.5 mV while
+       every row passed.
+     - serious
+     - The sign bit is the trimmed tracking decision at R7; R8 only forces the
+       smallest magnitude. The cal bench simulates the whole coder, array
+       included, and searches for the toggle on ``code7``.
+     - ``offset_cal``.
+   * - 12
+     - A sample after a zero crossing was held at F7, 3.9 us late, worth 2.6 mV at
+       810 Hz and -10 dBm0.
+     - serious
+     - The switch opens at one fixed delay after R7 in every frame, timed by a
+       local circuit in the sampling switch; the tone is compared with the input
+       on that uniform grid.
+     - ``coder_tone_tt``.
