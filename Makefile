@@ -9,11 +9,17 @@ all: cosim spice
 
 # CONTROLLER FOR D_COSIM
 $(COSIM): rtl/dromu_cosim.v $(RTL)
-	rm -rf build/cosim && mkdir -p build/cosim
+	mkdir -p build/cosim && rm -rf build/cosim/dromu_cosim_obj_dir
 	cd build/cosim && ngspice -b -- $(VLNGGEN) -sv ../../rtl/dromu_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
 	test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
 
-cosim: $(COSIM)
+SEARCH := build/cosim/toggle_search.so
+
+$(SEARCH): benches/toggle_search.v
+	mkdir -p build/search && cd build/search && ngspice -b -- $(VLNGGEN) ../../benches/toggle_search.v > vlnggen.log 2>&1
+	cp build/search/toggle_search.so $@
+
+cosim: $(COSIM) $(SEARCH)
 
 # GENERATED NETLISTS
 spice/cap_array.spice: spice/cap_array.py

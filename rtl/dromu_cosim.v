@@ -28,9 +28,9 @@ module dromu_cosim (
     .trk_agnd (out_vec[43]),
     .arm      (out_vec[42]),
     .sel_vref (out_vec[41:33]),
-    .sel_vss  (out_vec[32:24]),
+    .sel_vss_n(out_vec[32:24]),
     .sel_tap  (out_vec[23:15]),
-    .tap_sel  (out_vec[14:0])
+    .tap_sel_n(out_vec[14:0])
   );
 
 endmodule

@@ -16,9 +16,9 @@ module dromu_ctrl (
   output logic        trk_agnd,
   output logic        arm,
   output logic [8:0]  sel_vref,   // index 8 is the bias capacitor
-  output logic [8:0]  sel_vss,
+  output logic [8:0]  sel_vss_n,  // active low: the leg is a lone nfet
   output logic [8:0]  sel_tap,
-  output logic [15:1] tap_sel
+  output logic [15:1] tap_sel_n   // active low: the legs are lone nfets
 );
 
   localparam int WAIT_CLOCKS = 22;  // plus two in the reset synchronizer
@@ -142,13 +142,15 @@ module dromu_ctrl (
   end
 
   // ARRAY CONTROL
-  logic       rest_pos;
-  logic       parked;
-  logic       trial_on;
-  logic [6:0] trial;
-  logic [2:0] segment;
-  logic [3:0] step;
-  logic [3:0] tap_index;
+  logic        rest_pos;
+  logic        parked;
+  logic        trial_on;
+  logic [6:0]  trial;
+  logic [2:0]  segment;
+  logic [3:0]  step;
+  logic [3:0]  tap_index;
+  logic [8:0]  sel_vss;
+  logic [15:1] tap_sel;
 
   assign parked   = !run || phase == 4'd0;
   assign trial_on = run && phase >= 4'd9;
@@ -200,6 +202,9 @@ module dromu_ctrl (
     else
       tap_sel[1] = 1'b1;
   end
+
+  assign sel_vss_n = ~sel_vss;
+  assign tap_sel_n = ~tap_sel;
 
   assign trk_vin  = run && phase <= 4'd7;
   assign trk_agnd = !run;

@@ -1,4 +1,5 @@
 .subckt rstring vref tap s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vdd vss
+* selects s1..s15 are active low
 * 0.69 x 19 um, about 9.5 kOhm a segment, 150 kOhm and 4 uA from vref in all;
 * the mid tap then has 38 kOhm behind it, tau under 0.2 us on C7
 xr16 vref t15 vss sky130_fd_pr__res_high_po w=0.69 l=19
@@ -39,12 +40,12 @@ xm15 tap t15 s15 vdd vss rstring_tap
 ctap_wire tap vss 20f
 .ends rstring
 
-.subckt rstring_tap out in sel vdd vss
-xp1 enb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xn1 enb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xp2 en enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xn2 en enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-* a few kOhm is plenty behind up to 38 kOhm of string
-xn3 out en in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp3 out enb in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.subckt rstring_tap out in sel_n vdd vss
+* en rises slowly (long pull-up), falls fast, so one tap lets go before the next takes over
+xp1 en sel_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn1 en sel_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* taps stay below 0.6 V, where an lvt nfet alone passes them: about 5 kOhm at
+* t15 and slow_cold, small beside the 38 kOhm of string behind the middle taps
+xn2 out en in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+cen_wire en vss 1f
 .ends rstring_tap
