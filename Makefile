@@ -13,13 +13,7 @@ $(COSIM): rtl/dromu_cosim.v $(RTL)
 	cd build/cosim && ngspice -b -- $(VLNGGEN) -sv ../../rtl/dromu_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
 	test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
 
-SEARCH := build/cosim/toggle_search.so
-
-$(SEARCH): benches/toggle_search.v
-	mkdir -p build/search && cd build/search && ngspice -b -- $(VLNGGEN) ../../benches/toggle_search.v > vlnggen.log 2>&1
-	cp build/search/toggle_search.so $@
-
-cosim: $(COSIM) $(SEARCH)
+cosim: $(COSIM)
 
 # GENERATED NETLISTS
 spice/cap_array.spice: spice/cap_array.py

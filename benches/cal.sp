@@ -1,32 +1,45 @@
-dromu cal: start-up calibration, then a sign-toggle search on code7
+dromu cal: start-up calibration, then a search for the input where code7 toggles
 .include spice/dromu.spice
+.include benches/cal_core.spice
 .include benches/harness.spice
 .include benches/pins_idle.spice
+xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti5 ti4 ti3 ti2
++ ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
++ vdd 0 dromu_cal
 
-* -0.75 to +0.75 mV in 0.1 mV steps, one a frame, changed just after each sample
-vlevel level 0 pwl(
-+ 0 -0.00075 {(110.5+16*0)*tclk} -0.00075
-+ {(110.5+16*0)*tclk+1u} -0.00065 {(110.5+16*1)*tclk} -0.00065
-+ {(110.5+16*1)*tclk+1u} -0.00055 {(110.5+16*2)*tclk} -0.00055
-+ {(110.5+16*2)*tclk+1u} -0.00045 {(110.5+16*3)*tclk} -0.00045
-+ {(110.5+16*3)*tclk+1u} -0.00035 {(110.5+16*4)*tclk} -0.00035
-+ {(110.5+16*4)*tclk+1u} -0.00025 {(110.5+16*5)*tclk} -0.00025
-+ {(110.5+16*5)*tclk+1u} -0.00015 {(110.5+16*6)*tclk} -0.00015
-+ {(110.5+16*6)*tclk+1u} -5e-05 {(110.5+16*7)*tclk} -5e-05
-+ {(110.5+16*7)*tclk+1u} 5e-05 {(110.5+16*8)*tclk} 5e-05
-+ {(110.5+16*8)*tclk+1u} 0.00015 {(110.5+16*9)*tclk} 0.00015
-+ {(110.5+16*9)*tclk+1u} 0.00025 {(110.5+16*10)*tclk} 0.00025
-+ {(110.5+16*10)*tclk+1u} 0.00035 {(110.5+16*11)*tclk} 0.00035
-+ {(110.5+16*11)*tclk+1u} 0.00045 {(110.5+16*12)*tclk} 0.00045
-+ {(110.5+16*12)*tclk+1u} 0.00055 {(110.5+16*13)*tclk} 0.00055
-+ {(110.5+16*13)*tclk+1u} 0.00065 {(110.5+16*14)*tclk} 0.00065
-+ {(110.5+16*14)*tclk+1u} 0.00075)
+vlevel level 0 dc 0
 bsig vin_s 0 v=v(agnd)+v(level)
 
 .control
 set num_threads=1
 save vin agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
-tran 20n 2.81m 0 200n
+
+* SEARCH: after each frame's code the input moves half as far as before, toward the
+* sign boundary, from 0.512 mV; frames start at the 102nd falling edge
+let tclk = 7.8125e-6
+let frame = 0
+while frame < 7
+  let when = (102 + 16 * (frame + 1) + 0.5) * tclk
+  stop when time = $&when
+  let frame = frame + 1
+end
+tran 20n 1.81m 0 1u
+let level = 0
+let move = 0.512e-3
+let frame = 0
+while frame < 7
+  let sign = v(code7)[length(v(code7)) - 1]
+  if sign > 0.9
+    let level = level - move
+  else
+    let level = level + move
+  end
+  alter vlevel dc = $&level
+  let move = move / 2
+  let frame = frame + 1
+  resume
+end
+
 set wr_singlescale
 set wr_vecnames
 wrdata cal.dat v(vin) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)

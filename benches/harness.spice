@@ -13,6 +13,3 @@ cagnd agnd 0 50p
 ragnd agnd 0 100k
 rin vin_s vin 1k
 
-xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti5 ti4 ti3 ti2
-+ ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
-+ vdd 0 dromu

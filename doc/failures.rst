@@ -23,3 +23,14 @@ saw no falling edge of reset, so its asynchronous reset never fired and it ran
 from its power-up register values. Icarus, which sees x to 0 as an edge, hid
 this. The benches now give a power-on reset pulse (``rst_n`` high, low from
 0.1 us to 1 us, then high), as a microcontroller's reset does.
+
+A second co-simulation library crashes the run
+----------------------------------------------
+
+The first offset search was a small Verilog instrument in the bench, loaded by a
+second d_cosim instance beside the controller. ngspice crashed at the start of the
+transient, first with two Verilated libraries and then with Icarus beside
+Verilator; each works alone. Both libraries export the same entry points, and the
+first one loaded serves both instances. The search now runs in the deck's control
+section instead: it stops the transient after each frame's code, moves the input
+source with ``alter`` and resumes.

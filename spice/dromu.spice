@@ -28,8 +28,26 @@ xcmp top agnd ck cmp decided trim5 trim4 trim3 trim2 trim1 trim0 half_lsb ntail 
 + vdd vss comparator
 
 * CONTROLLER
+xctrl rst_n ck cmp ovr_en ovr_code7 ovr_code6 ovr_code5 ovr_code4 ovr_code3 ovr_code2
++ ovr_code1 ovr_code0 trim_ld trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
++ code7 code6 code5 code4 code3 code2 code1 code0 valid ready
++ trim5 trim4 trim3 trim2 trim1 trim0 half_lsb trk_vin trk_agnd arm
++ sr8 sr7 sr6 sr5 sr4 sr3 sr2 sr1 sr0
++ sg8 sg7 sg6 sg5 sg4 sg3 sg2 sg1 sg0
++ st8 st7 st6 st5 st4 st3 st2 st1 st0
++ ts15 ts14 ts13 ts12 ts11 ts10 ts9 ts8 ts7 ts6 ts5 ts4 ts3 ts2 ts1 dromu_controller
+.ends dromu
+
 * rtl/dromu_ctrl.sv through Verilator; its bridges stand for the standard cells'
 * pins, and every line they drive ends on a transistor inverter
+.subckt dromu_controller rst_n ck cmp ovr_en ovr_code7 ovr_code6 ovr_code5 ovr_code4
++ ovr_code3 ovr_code2 ovr_code1 ovr_code0 trim_ld trim_in5 trim_in4 trim_in3 trim_in2
++ trim_in1 trim_in0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready
++ trim5 trim4 trim3 trim2 trim1 trim0 half_lsb trk_vin trk_agnd arm
++ sr8 sr7 sr6 sr5 sr4 sr3 sr2 sr1 sr0
++ sg8 sg7 sg6 sg5 sg4 sg3 sg2 sg1 sg0
++ st8 st7 st6 st5 st4 st3 st2 st1 st0
++ ts15 ts14 ts13 ts12 ts11 ts10 ts9 ts8 ts7 ts6 ts5 ts4 ts3 ts2 ts1
 ain [rst_n ck cmp ovr_en ovr_code7 ovr_code6 ovr_code5 ovr_code4 ovr_code3 ovr_code2
 + ovr_code1 ovr_code0 trim_ld trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0]
 + [d_rst_n d_ck d_cmp d_ovr_en d_oc7 d_oc6 d_oc5 d_oc4 d_oc3 d_oc2 d_oc1 d_oc0 d_trim_ld
@@ -59,4 +77,4 @@ aout [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_
 .model dromu_to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.2n fall_delay=0.2n)
 .model dromu_ctrl d_cosim simulation="$ROOT/build/cosim/dromu_cosim.so" delay=0.5n
 .model dromu_from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n input_load=1f)
-.ends dromu
+.ends dromu_controller
