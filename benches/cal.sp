@@ -12,7 +12,7 @@ bsig vin_s 0 v=v(agnd)+v(level)
 
 .control
 set num_threads=1
-save vin agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
+save xdut.xsample.series_off vin agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
 
 * SEARCH: after each frame's code the input moves half as far as before, toward the
 * sign boundary, from 0.512 mV; frames start at the 102nd falling edge
@@ -42,6 +42,6 @@ end
 
 set wr_singlescale
 set wr_vecnames
-wrdata cal.dat v(vin) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata cal.dat v(xdut.xsample.series_off) v(vin) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

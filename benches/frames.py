@@ -47,11 +47,27 @@ def ready_edge(edges=READY_EDGE):
     return first_falling_edge_after(RESET_RELEASE_S) + edges - 1
 
 
+OPEN_NODE = "v(xdut.xsample.series_off)"
+
+
+def opening(trace, strobe, vdd):
+    """When the sampling switch opens after the strobe at R7, from its own gate
+    drive where the bench saved it."""
+    after = np.nonzero((trace["time"] > strobe) & (trace[OPEN_NODE] > vdd / 2))[0]
+    if len(after) == 0 or trace["time"][after[0]] > strobe + 3e-6:
+        sys.exit(f"the sampling switch did not open within 3 us of the strobe at {strobe:.6e} s")
+    index = after[0]
+    time, level = trace["time"], trace[OPEN_NODE]
+    return float(np.interp(vdd / 2, [level[index - 1], level[index]], [time[index - 1], time[index]]))
+
+
 def frames(trace, vdd, sample_delay_s, count, first=0, edges=READY_EDGE):
-    """Yields (frame, sample time, input in units, character) for frames after ready."""
+    """Yields (frame, sample time, input in units, character) for frames after ready.
+    The sample time is the switch's own opening where the bench saved its gate
+    drive, else the strobe plus the nominal delay."""
     for frame in range(first, first + count):
         strobe = (ready_edge(edges) + 7 + 16 * frame + 0.5) * CLOCK_S
-        sample = strobe + sample_delay_s
+        sample = opening(trace, strobe, vdd) if OPEN_NODE in trace else strobe + sample_delay_s
         units = (value_at(trace, "v(vin)", sample) - value_at(trace, "v(agnd)", sample)) \
             / g711.FULL_SCALE_V * g711.MAX_UNITS
         out = (ready_edge(edges) + 16 * (frame + 1) + 0.5) * CLOCK_S

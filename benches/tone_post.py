@@ -4,7 +4,7 @@ import sys
 from frames import frames, load, g711
 
 SAMPLE_DELAY_S = 0.6e-6
-FRAMES = 12
+FRAMES = 8
 
 trace = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tone.dat"))
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))

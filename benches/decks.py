@@ -1,0 +1,100 @@
+"""Decks that a command bench writes and runs itself: the kit and the cells
+from signoff, the hierarchy and the bench's harness from the project."""
+import os
+import re
+import subprocess
+import sys
+
+from frames import CLOCK_S, ROOT, load
+
+DUT = """xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti5 ti4 ti3 ti2
++ ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
++ vdd 0 {top}"""
+
+
+def read(*path):
+    with open(os.path.join(*path)) as handle:
+        return handle.read().replace("$ROOT", ROOT)
+
+
+def header(temp=None):
+    text = read(os.environ["SIGNOFF_HEADER"])
+    if not re.search(r"^\.temp ", text, re.M):
+        sys.exit("the header sets no temperature")
+    if temp is not None:
+        text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
+    return text
+
+
+def pins(trim=None):
+    """Static pins: forced code off, and the trim either searched or loaded."""
+    lines = read(ROOT, "benches", "pins_idle.spice").splitlines()
+    if trim is None:
+        return "\n".join(lines)
+    lines = [line for line in lines if not re.match(r"r(tld|ti\d) ", line)]
+    lines.append("vtld trim_ld 0 {vdd}")
+    lines += [f"vti{bit} ti{bit} 0 {'{vdd}' if trim >> bit & 1 else '0'}" for bit in range(5, -1, -1)]
+    return "\n".join(lines)
+
+
+def search(ready_edge, frames, first_move_v, vdd):
+    """Control lines that stop after each frame's code and move the input
+    half as far as before toward the sign boundary."""
+    stops = [f"stop when time = {(ready_edge + 16 * (frame + 1) + 0.5) * CLOCK_S:.9g}"
+             for frame in range(frames - 1)]
+    return stops, [
+        "let level = 0",
+        f"let move = {first_move_v:g}",
+        "let frame = 0",
+        f"while frame < {frames - 1}",
+        "  let sign = v(code7)[length(v(code7)) - 1]",
+        f"  if sign > {vdd / 2:g}",
+        "    let level = level - move",
+        "  else",
+        "    let level = level + move",
+        "  end",
+        "  alter vlevel dc = $&level",
+        "  let move = move / 2",
+        "  let frame = frame + 1",
+        "  resume",
+        "end",
+    ]
+
+
+def deck(title, head, top, body, stop_s, data, vectors, before=(), after=()):
+    includes = [read(ROOT, "spice", "dromu.spice")]
+    if top == "dromu_cal":
+        includes.append(read(ROOT, "benches", "cal_core.spice"))
+    return "\n".join([
+        title,
+        head,
+        read(os.environ["SIGNOFF_NETLIST"]),
+        *includes,
+        read(ROOT, "benches", "harness.spice"),
+        DUT.format(top=top),
+        body,
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(vectors),
+        *before,
+        f"tran 20n {stop_s:.6g} 0 1u",
+        *after,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} " + " ".join(f"v({name})" for name in vectors),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def simulate(name, text):
+    run_dir = os.environ["SIGNOFF_DIR"]
+    path = os.path.join(run_dir, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=run_dir, capture_output=True, text=True)
+    with open(os.path.join(run_dir, name + ".log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^error", result.stdout + result.stderr, re.M | re.I):
+        sys.exit(f"{name}: ngspice failed, see {name}.log")
+    return load(os.path.join(run_dir, name + ".dat"))

@@ -1,0 +1,59 @@
+"""Decision levels: the calibrated offset from a sign-toggle search, then the DAC
+output on top at every forced code of every segment and polarity, both on
+transistors, then the extractor in tools/levels.py."""
+import os
+import re
+import subprocess
+import sys
+
+from decks import deck, header, pins, search, simulate
+from frames import CLOCK_S, READY_EDGE, ROOT, toggle_mv, value_at
+from levels_deck import SLOTS, frame_codes, slot_end, sources
+
+SAMPLE_DELAY_S = 0.6e-6
+SEARCH_FRAMES = 8
+FIRST_MOVE_V = 0.512e-3
+LOADED_READY_EDGE = 24
+SETTLE_MARGIN_S = 50e-9
+FORCED_FRAMES = 16
+CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
+
+run_dir = os.environ["SIGNOFF_DIR"]
+vdd = float(os.environ["SIGNOFF_VDD"])
+
+# CALIBRATED OFFSET
+body = pins() + "\nvlevel level 0 dc 0\nbsig vin_s 0 v=v(agnd)+v(level)\n"
+stop = (READY_EDGE + 16 * SEARCH_FRAMES + 1) * CLOCK_S
+stops, moves = search(READY_EDGE, SEARCH_FRAMES, FIRST_MOVE_V, vdd)
+trace = simulate("offset", deck("dromu levels: calibration and sign-toggle search", header(), "dromu_cal",
+                                body, stop, "offset.dat", ["xdut.xsample.series_off", "vin", "agnd", "valid", "ready"] + CODE_PINS,
+                                stops, moves))
+offset_mv, _, _ = toggle_mv(trace, vdd, SAMPLE_DELAY_S, SEARCH_FRAMES)
+if offset_mv is None:
+    sys.exit("the sign bit did not toggle within the search range")
+print(f"offset_mv = {offset_mv:.4f}")
+
+# DAC OUTPUT AT EACH FORCED CODE
+# The trim is loaded at its reset code: the array's levels do not depend on it.
+body = "\n".join([re.sub(r"^rovr.*$|^roc\d.*$", "", pins(32), flags=re.M),
+                  sources(LOADED_READY_EDGE), "bsig vin_s 0 v=v(agnd)"])
+stop = (LOADED_READY_EDGE + 16 * FORCED_FRAMES + 0.5) * CLOCK_S
+trace = simulate("forced", deck("dromu levels: forced codes", header(), "dromu", body, stop, "forced.dat",
+                                ["agnd", "xdut.top", "ready"]))
+records = []
+for frame, (positive, segment) in enumerate(frame_codes()):
+    for step in range(SLOTS):
+        if segment == 0 and step == 0:
+            continue
+        when = slot_end(LOADED_READY_EDGE, frame, step) * CLOCK_S - SETTLE_MARGIN_S
+        shift_mv = (value_at(trace, "v(agnd)", when) - value_at(trace, "v(xdut.top)", when)) * 1e3
+        records.append(f"{'+' if positive else '-'} {segment} {step} {shift_mv + offset_mv:.5f}")
+
+record_path = os.path.join(run_dir, "levels.txt")
+with open(record_path, "w") as handle:
+    handle.write("\n".join(records) + "\n")
+result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "levels.py"), record_path],
+                        capture_output=True, text=True)
+sys.stdout.write(result.stdout)
+sys.stderr.write(result.stderr)
+sys.exit(result.returncode)
