@@ -3,7 +3,7 @@ COSIM   := build/cosim/dromu_cosim.so
 RTL     := rtl/dromu_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cosim spice test signoff tone clean
+.PHONY: all cosim spice test signoff tone drift-seeds clean
 
 all: cosim spice
 
@@ -34,6 +34,12 @@ signoff: all
 
 tone: all
 	signoff sim signoff/dromu.toml tone --corner tt
+	@cat build/signoff/dromu.sim.tone/spec/tone/tt/post.log
 
 clean:
 	rm -rf build
+
+# SWEEPS OUTSIDE CI
+# The drift bench on the calibration's eight mismatch seeds at the typical corner.
+drift-seeds: all
+	signoff sim signoff/dromu.toml drift --corner tt --samples 8

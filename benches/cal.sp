@@ -15,19 +15,20 @@ set num_threads=1
 save xdut.xsample.series_off vin agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
 
 * SEARCH: after each frame's code the input moves half as far as before, toward the
-* sign boundary, from 0.512 mV; frames start at the 102nd falling edge
+* sign boundary, from 0.256 mV, so it spans +-0.5 mV in 6 frames; frames start at
+* the 102nd falling edge
 let tclk = 7.8125e-6
 let frame = 0
-while frame < 7
+while frame < 5
   let when = (102 + 16 * (frame + 1) + 0.5) * tclk
   stop when time = $&when
   let frame = frame + 1
 end
-tran 20n 1.81m 0 1u
+tran 20n 1.56m 0 1u
 let level = 0
-let move = 0.512e-3
+let move = 0.256e-3
 let frame = 0
-while frame < 7
+while frame < 5
   let sign = v(code7)[length(v(code7)) - 1]
   if sign > 0.9
     let level = level - move

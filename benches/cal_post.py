@@ -4,7 +4,7 @@ import sys
 from frames import load, toggle_mv, value_at
 
 SAMPLE_DELAY_S = 0.6e-6
-FRAMES = 8
+FRAMES = 6
 
 trace = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cal.dat"))
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))

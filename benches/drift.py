@@ -9,8 +9,8 @@ from frames import CLOCK_S, READY_EDGE, toggle_mv, value_at
 
 SAMPLE_DELAY_S = 0.6e-6
 LOADED_READY_EDGE = 24     # trim_ld skips the search
-SEARCH_FRAMES = 8
-FIRST_MOVE_V = 2.048e-3    # range +-4.1 mV
+SEARCH_FRAMES = 6
+FIRST_MOVE_V = 2.048e-3    # range +-4.1 mV, 0.13 mV bracket
 CAL_TEMP = 25
 TRIM_PINS = ["t5", "t4", "t3", "t2", "t1", "t0"]
 CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]

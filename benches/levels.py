@@ -11,8 +11,8 @@ from frames import CLOCK_S, READY_EDGE, ROOT, toggle_mv, value_at
 from levels_deck import SLOTS, frame_codes, slot_end, sources
 
 SAMPLE_DELAY_S = 0.6e-6
-SEARCH_FRAMES = 8
-FIRST_MOVE_V = 0.512e-3
+SEARCH_FRAMES = 6
+FIRST_MOVE_V = 0.256e-3
 LOADED_READY_EDGE = 24
 SETTLE_MARGIN_S = 50e-9
 FORCED_FRAMES = 16

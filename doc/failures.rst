@@ -34,3 +34,29 @@ Verilator; each works alone. Both libraries export the same entry points, and th
 first one loaded serves both instances. The search now runs in the deck's control
 section instead: it stops the transient after each frame's code, moves the input
 source with ``alter`` and resumes.
+
+Solver tolerance moved the calibrated offset
+--------------------------------------------
+
+The first run of the cal bench at the typical corner put the sign toggle at
+-0.66 mV after calibration. The same deck with reltol tightened from ngspice's
+default 1e-3 to 1e-4 gave -0.11 mV, and with 3e-4 -0.08 mV. At 1e-3 the Newton
+iterations on ``top`` and the comparator's inputs stop within about 0.9 mV of a
+node near VDD/2, which is six of the smallest steps. Every configuration now runs
+with ``reltol=1e-4``. In the same change ``xtrtol=7`` undoes ngspice's cut of
+trtol to 1 in any deck with XSPICE devices, which had made the whole-coder runs
+2.5 times slower; the offset above was measured with it.
+
+Whole-coder runs too slow for the sign-off
+-------------------------------------------
+
+A whole coder on transistors with the controller ran at about 8 minutes per
+simulated millisecond, so the 24 runs of the cal bench alone would have taken
+over an hour on eight cores. The time goes into the hundred or so time points
+that every clock edge costs across some 350 transistors. Three changes brought
+it down: the offset benches (cal, drift and the offset part of levels) run a
+core without the bottom-plate switches and string, whose moves come after the
+sign decision they measure (``benches/cal_core.spice``); the toggle search moves
+the input by halving steps from the deck's control section, so it needs 8 frames
+where a ramp needed 16; and the comparator's 64 trim units became one instance a
+bit, with the kit's ``mult`` scaling their mismatch as for averaged units.
