@@ -28,7 +28,7 @@ bsig vin_s 0 v=v(agnd)+v(level)
 
 .control
 set num_threads=1
-save xdut.xsample.series_off vin agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready vdd#branch
+save xdut.xsample.series_off vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready vdd#branch
 tran 20n 2.81m 0 1u
 meas tran tready when v(ready)={vdd/2} rise=1
 meas tran idd avg vdd#branch from=0.85m to=2.8m
@@ -38,6 +38,6 @@ echo "ready_ms = $&ready_ms"
 echo "idd_ua = $&idd_ua"
 set wr_singlescale
 set wr_vecnames
-wrdata coder.dat v(xdut.xsample.series_off) v(vin) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)
+wrdata coder.dat v(xdut.xsample.series_off) v(vin_s) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)
 .endc
 .end

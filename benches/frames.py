@@ -68,7 +68,7 @@ def frames(trace, vdd, sample_delay_s, count, first=0, edges=READY_EDGE):
     for frame in range(first, first + count):
         strobe = (ready_edge(edges) + 7 + 16 * frame + 0.5) * CLOCK_S
         sample = opening(trace, strobe, vdd) if OPEN_NODE in trace else strobe + sample_delay_s
-        units = (value_at(trace, "v(vin)", sample) - value_at(trace, "v(agnd)", sample)) \
+        units = (value_at(trace, "v(vin_s)", sample) - value_at(trace, "v(agnd)", sample)) \
             / g711.FULL_SCALE_V * g711.MAX_UNITS
         out = (ready_edge(edges) + 16 * (frame + 1) + 0.5) * CLOCK_S
         if out > trace["time"][-1]:

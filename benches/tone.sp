@@ -13,10 +13,10 @@ bsig vin_s 0 v=v(agnd)+{amp}*sin(2*pi*{fsig}*(time-{tcross}))
 
 .control
 set num_threads=1
-save xdut.xsample.series_off vin agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready
+save xdut.xsample.series_off vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready
 tran 20n 1.81m 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata tone.dat v(xdut.xsample.series_off) v(vin) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)
+wrdata tone.dat v(xdut.xsample.series_off) v(vin_s) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)
 .endc
 .end

@@ -60,3 +60,15 @@ sign decision they measure (``benches/cal_core.spice``); the toggle search moves
 the input by halving steps from the deck's control section, so it needs 8 frames
 where a ramp needed 16; and the comparator's 64 trim units became one instance a
 bit, with the kit's ``mult`` scaling their mismatch as for averaged units.
+
+Input read at the pin instead of the source
+-------------------------------------------
+
+The first cal runs at slow_cold put the calibrated offset of two seeds at -0.57
+and -0.50 mV, and their sign looked non-monotonic (an input of -0.99 mV coded
+positive). The benches read the input as the pin voltage at the instant the
+sampling switch opens, and at that instant the switch's own turn-off charge
+moves the pin by up to 1 mV through the 1 kOhm source. The sample on ``top`` is
+not affected. The benches now read the input at the source behind the 1 kOhm,
+which is the signal the coder is asked to convert; the same runs then give
+-0.12 to +0.10 mV at slow_cold, monotonic.

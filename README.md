@@ -31,6 +31,39 @@ the frame and, after reset, the start-up calibration of the comparator's offset.
         --> switch selects, trk_vin, trk_agnd, arm, trim, half_lsb, code, valid, ready
 ```
 
+## Operation
+
+A frame is 16 clocks of the 128 kHz clock. The comparator strobes on rising
+edges and the controller acts on falling edges.
+
+| clocks | action |
+|---|---|
+| F15 | code out with `valid`; the sampling switch closes; bottom plates park on the string's mid tap |
+| R0 to R7 | tracking strobes; from F0 on, the bottom plates rest on the side of the latest decision |
+| R7 | the sign decision; the sampling switch opens about 0.6 us later, timed by its own delay cell |
+| R8 | check strobe on the held sample; if it disagrees with the sign, the code is the smallest magnitude |
+| F8 to F14 | seven trials, three segment bits then four step bits; the bias capacitor steps out at F8 |
+
+After `rst_n` rises the controller waits 24 clocks, then trims the comparator
+with the input tied to AGND through the sampling switch's AGND leg: six trim bits
+from the MSB, each kept by the majority of 13 decisions, then the half-LSB cell.
+`ready` rises 102 clocks after reset (0.80 ms).
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vin | analog in | AGND +- 0.6 V |
+| vref | analog in | 0.6 V referred to vss |
+| agnd | analog out | VDD/2, for a load of up to 50 pF and 100 kOhm |
+| clk | in | 128 kHz, 50% duty |
+| rst_n | in | asynchronous reset, active low |
+| code[7:0] | out | G.711 mu-law character, as transmitted |
+| valid | out | high for one clock when a new code is out |
+| ready | out | start-up calibration done |
+| ovr_en, ovr_code[7:0] | in | forced code, for the levels bench |
+| trim_ld, trim_in[5:0] | in | load this trim and skip the calibration |
+| trim[5:0] | out | trim in use |
+
 ## Results
 
 RESULTS_TABLE
