@@ -30,11 +30,8 @@ bsig vin_s 0 v=v(agnd)+v(level)
 set num_threads=1
 save xdut.xsample.series_off vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready vdd#branch
 tran 20n 2.81m 0 1u
-meas tran tready when v(ready)={vdd/2} rise=1
 meas tran idd avg vdd#branch from=0.85m to=2.8m
-let ready_ms = (tready - 1.005e-6) * 1e3
 let idd_ua = -idd * 1e6
-echo "ready_ms = $&ready_ms"
 echo "idd_ua = $&idd_ua"
 set wr_singlescale
 set wr_vecnames

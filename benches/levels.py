@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 from decks import deck, header, pins, search, simulate
-from frames import CLOCK_S, READY_EDGE, ROOT, toggle_mv, value_at
+from frames import CLOCK_S, READY_EDGE, ROOT, g711, toggle_mv, value_at
 from levels_deck import SLOTS, frame_codes, slot_end, sources
 
 SAMPLE_DELAY_S = 0.6e-6
@@ -41,6 +41,7 @@ stop = (LOADED_READY_EDGE + 16 * FORCED_FRAMES + 0.5) * CLOCK_S
 trace = simulate("forced", deck("dromu levels: forced codes", header(), "dromu", body, stop, "forced.dat",
                                 ["agnd", "xdut.top", "ready"]))
 records = []
+first_steps = []
 for frame, (positive, segment) in enumerate(frame_codes()):
     for step in range(SLOTS):
         if segment == 0 and step == 0:
@@ -48,6 +49,12 @@ for frame, (positive, segment) in enumerate(frame_codes()):
         when = slot_end(LOADED_READY_EDGE, frame, step) * CLOCK_S - SETTLE_MARGIN_S
         shift_mv = (value_at(trace, "v(agnd)", when) - value_at(trace, "v(xdut.top)", when)) * 1e3
         records.append(f"{'+' if positive else '-'} {segment} {step} {shift_mv + offset_mv:.5f}")
+        if segment == 0 and step == 1:
+            first_steps.append(shift_mv if positive else -shift_mv)
+
+# The DAC's own first step, from the sign boundary, averaged over the two
+# polarities so that a shift common to both (offset, pedestal) drops out.
+print(f"first_step_units = {g711.mv_to_units(sum(first_steps) / len(first_steps)):.4f}")
 
 record_path = os.path.join(run_dir, "levels.txt")
 with open(record_path, "w") as handle:

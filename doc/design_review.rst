@@ -32,8 +32,8 @@ comes from the schematic with estimated wire loads; the array is not drawn yet.
      - The bias capacitor rests one string step inside (t15 or t1, through the tap
        mux) and steps out to vref or vss at the first trial, the forced-code path
        included.
-     - ``levels_low``; project row ``first_level``, which the levels bench prints
-       from the measured code (0,1).
+     - ``levels_low``; project row ``first_level``, the DAC's first step from the
+       sign boundary averaged over both polarities (0.96 to 0.99 units).
    * - 3
      - A whole-coder row of one code was tighter than the specification in
        segment 0, where a code is 147 uV and the levels may move by 0.8 mV.

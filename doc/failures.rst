@@ -72,3 +72,18 @@ moves the pin by up to 1 mV through the 1 kOhm source. The sample on ``top`` is
 not affected. The benches now read the input at the source behind the 1 kOhm,
 which is the signal the coder is asked to convert; the same runs then give
 -0.12 to +0.10 mV at slow_cold, monotonic.
+
+First-level row read the offset as a DAC error
+----------------------------------------------
+
+The project row on the first decision level, added for the design review's
+bias-capacitor finding, first read code (0,1) as the specification defines a
+level, the DAC output plus the calibrated offset, on its own polarity. The CI
+run of 2026-12-20 gave -0.92 units at tt, against a window of 0.5 to 1.5 units,
+because a calibrated offset of -0.10 mV (1.4 units) sits inside the window's
+half-unit width. The specification's own rows cover the level with the offset
+(``levels_low``, 0.25 mV there). The review's case is the DAC's first step, which
+a bias capacitor moving with the trial puts at 3 units on both polarities. The
+bench now prints that step, measured from the sign boundary and averaged over
+the two polarities, so that a shift common to both drops out: 0.985 units at tt
+from the records of the same run.

@@ -66,7 +66,38 @@ from the MSB, each kept by the majority of 13 decisions, then the half-LSB cell.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from simulating the schematic (hand-written SPICE with
+junction areas and estimated wire loads; nothing is drawn yet) with ngspice and
+the controller through d_cosim. Unless a row says otherwise it is the worst over
+the typical, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C)
+corners, from the `signoff run signoff/dromu.toml` of 2026-12-20 in a fresh clone
+(CI). The whole-coder rows name their own runs.
+
+| row | limit | figure | where it comes from |
+|---|---|---|---|
+| offset after calibration | +-0.5 mV | -0.12 to +0.10 mV | cal bench, 8 mismatch seeds at each corner |
+| offset after calibration, stretch | +-0.25 mV | met, as above | same runs |
+| offset before trim | printed | not measured yet | the trim codes found, 25 to 43 of 64, are printed instead |
+| offset with the 25 C trim held at -40 and 125 C | +-2 mV | -0.06 mV (0.13 mV bracket) | drift bench, no mismatch |
+| decision levels, segments 4 to 7 | 0.5 step | 0.147 step | levels bench, schematic array, fast_hot |
+| decision levels, segments 0 to 3 | 0.8 mV | 0.251 mV | levels bench, schematic array, fast_hot |
+| full-scale gain | +-0.2 dB | -0.152 dB | levels bench, fast_hot |
+| first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.96 to 0.99 units | levels records of the same run |
+| tone at -10 dBm0, worst distance outside the code's interval | 1 allowance | 0.207 | tone bench, tt, whole coder |
+| DC inputs in every segment, worst distance | 1 allowance | CODER_MISS | coder bench, whole coder, CODER_RUN |
+| ready after reset | 1 ms | READY_MS | coder bench, CODER_RUN |
+| supply current while converting | 150 uA at tt | IDD_UA | coder bench, tt, CODER_RUN |
+| AGND loop phase margin | 60 deg | 71.9 deg | agnd_loop bench, 50 pF and 5 pF loads |
+| AGND loop gain margin | 10 dB | 44.0 dB | agnd_loop bench |
+| bias and AGND settled after a 20 us ramp | 200 us | 25.1 us | startup bench, slow_cold |
+| sampling path resistance at slow_cold | 5 kOhm | 2.23 kOhm | sampling-switch bench |
+| hold droop at fast_hot | 0.1 mV | 0.001 mV | sampling-switch bench |
+| pedestal | 0.05 mV | 0.016 mV | sampling-switch bench |
+| gain tracking, model rows, logic rows | | not built | listed in `signoff/pending` |
+
+The tone run codes eight frames after calibration, with a zero crossing 0.2 us
+after the sign strobe of the fifth frame. That frame codes the smallest negative
+magnitude for an input of +2.25 units, which is 0.21 of the 0.8 mV allowance.
 
 Rows not yet met or not yet built are listed, with their reasons, in
 `signoff/pending`, which CI prints.
