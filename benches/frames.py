@@ -90,3 +90,15 @@ def toggle_mv(trace, vdd, sample_delay_s, count, first=0, edges=READY_EDGE):
         print(f"sign not monotonic: {max(negative):+.4f} mV coded negative, "
               f"{min(positive):+.4f} mV coded positive", file=sys.stderr)
     return (max(negative) + min(positive)) / 2, negative, positive
+
+
+def worst_miss(trace, vdd, sample_delay_s, count):
+    """Prints each frame's input and code against the ideal coder, and returns
+    the worst distance outside the code's interval, in allowances."""
+    worst = 0.0
+    for frame, when, units, character in frames(trace, vdd, sample_delay_s, count):
+        miss = g711.miss(units, character)
+        worst = max(worst, miss)
+        print(f"frame {frame:2d} at {when * 1e3:.4f} ms: input {units:9.2f} units, "
+              f"code 0x{character:02X}, ideal 0x{g711.encode(units):02X}, miss {miss:.3f}")
+    return worst
