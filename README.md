@@ -71,7 +71,8 @@ junction areas and estimated wire loads; nothing is drawn yet) with ngspice and
 the controller through d_cosim. Unless a row says otherwise it is the worst over
 the typical, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C)
 corners, from the `signoff run signoff/dromu.toml` of 2026-12-20 in a fresh clone
-(CI). The whole-coder rows name their own runs.
+(CI). That run voided the coder bench on a deck error, so its rows come from the
+fixed deck run alone at the three corners with `signoff sim` the same evening.
 
 | row | limit | figure | where it comes from |
 |---|---|---|---|
@@ -84,9 +85,9 @@ corners, from the `signoff run signoff/dromu.toml` of 2026-12-20 in a fresh clon
 | full-scale gain | +-0.2 dB | -0.152 dB | levels bench, fast_hot |
 | first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.96 to 0.99 units | levels records of the same run |
 | tone at -10 dBm0, worst distance outside the code's interval | 1 allowance | 0.207 | tone bench, tt, whole coder |
-| DC inputs in every segment, worst distance | 1 allowance | CODER_MISS | coder bench, whole coder, CODER_RUN |
-| ready after reset | 1 ms | READY_MS | coder bench, CODER_RUN |
-| supply current while converting | 150 uA at tt | IDD_UA | coder bench, tt, CODER_RUN |
+| DC inputs in every segment, worst distance | 1 allowance | 0.60 (0.40 at tt and slow_cold) | coder bench, whole coder, fast_hot, run alone with `signoff sim` after the CI run |
+| ready after reset | 1 ms | 0.80 ms | coder bench, same runs |
+| supply current while converting | 150 uA at tt | 50.0 uA (37.2 at slow_cold, 73.8 at fast_hot) | coder bench, same runs |
 | AGND loop phase margin | 60 deg | 71.9 deg | agnd_loop bench, 50 pF and 5 pF loads |
 | AGND loop gain margin | 10 dB | 44.0 dB | agnd_loop bench |
 | bias and AGND settled after a 20 us ramp | 200 us | 25.1 us | startup bench, slow_cold |
