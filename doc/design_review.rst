@@ -33,7 +33,8 @@ comes from the schematic with estimated wire loads; the array is not drawn yet.
        mux) and steps out to vref or vss at the first trial, the forced-code path
        included.
      - ``levels_low``; project row ``first_level``, the DAC's first step from the
-       sign boundary averaged over both polarities (0.96 to 0.99 units).
+       sign boundary averaged over both polarities (0.96 to 0.99 units from the
+       levels records of the CI run of 2026-12-20, schematic array).
    * - 3
      - A whole-coder row of one code was tighter than the specification in
        segment 0, where a code is 147 uV and the levels may move by 0.8 mV.
