@@ -3,7 +3,6 @@ import sys
 
 from frames import load, toggle_mv, value_at
 
-SAMPLE_DELAY_S = 0.6e-6
 FRAMES = 6
 
 trace = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cal.dat"))
@@ -13,7 +12,7 @@ end = trace["time"][-1]
 trim = sum((value_at(trace, f"v(t{bit})", end) > vdd / 2) << bit for bit in range(6))
 print(f"trim_code = {trim}")
 
-offset, negative, positive = toggle_mv(trace, vdd, SAMPLE_DELAY_S, FRAMES)
+offset, negative, positive = toggle_mv(trace, vdd, FRAMES)
 for millivolts in sorted(negative + positive):
     print(f"input {millivolts:+.4f} mV: {'positive' if millivolts in positive else 'negative'}")
 if offset is None:

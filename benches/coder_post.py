@@ -5,7 +5,6 @@ import numpy as np
 
 from frames import RESET_RELEASE_S, load, worst_miss
 
-SAMPLE_DELAY_S = 0.6e-6
 FRAMES = 16
 
 trace = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "coder.dat"))
@@ -15,4 +14,4 @@ high = np.nonzero(trace["v(ready)"] > vdd / 2)[0]
 if len(high) == 0:
     sys.exit("ready never rose")
 print(f"ready_ms = {(trace['time'][high[0]] - RESET_RELEASE_S) * 1e3:.4f}")
-print(f"worst_miss = {worst_miss(trace, vdd, SAMPLE_DELAY_S, FRAMES):.4f}")
+print(f"worst_miss = {worst_miss(trace, vdd, FRAMES):.4f}")

@@ -7,7 +7,6 @@ import sys
 from decks import deck, header, pins, search, simulate
 from frames import CLOCK_S, READY_EDGE, toggle_mv, value_at
 
-SAMPLE_DELAY_S = 0.6e-6
 LOADED_READY_EDGE = 24     # trim_ld skips the search
 SEARCH_FRAMES = 6
 FIRST_MOVE_V = 2.048e-3    # range +-4.1 mV, 0.13 mV bracket
@@ -34,7 +33,7 @@ stops, moves = search(LOADED_READY_EDGE, SEARCH_FRAMES, FIRST_MOVE_V, vdd)
 trace = simulate("held", deck(f"dromu drift: trim held at {os.environ['SIGNOFF_TEMP']} C", header(),
                               "dromu_cal", body, stop, "held.dat",
                               ["xdut.xsample.series_off", "vin_s", "agnd", "valid", "ready"] + CODE_PINS, stops, moves))
-offset, _, _ = toggle_mv(trace, vdd, SAMPLE_DELAY_S, SEARCH_FRAMES, edges=LOADED_READY_EDGE)
+offset, _, _ = toggle_mv(trace, vdd, SEARCH_FRAMES, edges=LOADED_READY_EDGE)
 if offset is None:
     sys.exit("the sign bit did not toggle within the search range")
 print(f"offset_mv = {offset:.4f}")

@@ -51,8 +51,9 @@ OPEN_NODE = "v(xdut.xsample.series_off)"
 
 
 def opening(trace, strobe, vdd):
-    """When the sampling switch opens after the strobe at R7, from its own gate
-    drive where the bench saved it."""
+    """When the sampling switch opens after the strobe at R7, from its own gate drive."""
+    if OPEN_NODE not in trace:
+        sys.exit(f"the run saved no {OPEN_NODE}, so its sampling instants are unknown")
     after = np.nonzero((trace["time"] > strobe) & (trace[OPEN_NODE] > vdd / 2))[0]
     if len(after) == 0 or trace["time"][after[0]] > strobe + 3e-6:
         sys.exit(f"the sampling switch did not open within 3 us of the strobe at {strobe:.6e} s")
@@ -61,13 +62,11 @@ def opening(trace, strobe, vdd):
     return float(np.interp(vdd / 2, [level[index - 1], level[index]], [time[index - 1], time[index]]))
 
 
-def frames(trace, vdd, sample_delay_s, count, first=0, edges=READY_EDGE):
-    """Yields (frame, sample time, input in units, character) for frames after ready.
-    The sample time is the switch's own opening where the bench saved its gate
-    drive, else the strobe plus the nominal delay."""
+def frames(trace, vdd, count, first=0, edges=READY_EDGE):
+    """Yields (frame, sample time, input in units, character) for frames after ready."""
     for frame in range(first, first + count):
         strobe = (ready_edge(edges) + 7 + 16 * frame + 0.5) * CLOCK_S
-        sample = opening(trace, strobe, vdd) if OPEN_NODE in trace else strobe + sample_delay_s
+        sample = opening(trace, strobe, vdd)
         units = (value_at(trace, "v(vin_s)", sample) - value_at(trace, "v(agnd)", sample)) \
             / g711.FULL_SCALE_V * g711.MAX_UNITS
         out = (ready_edge(edges) + 16 * (frame + 1) + 0.5) * CLOCK_S
@@ -78,11 +77,11 @@ def frames(trace, vdd, sample_delay_s, count, first=0, edges=READY_EDGE):
         yield frame, sample, units, character_at(trace, out, vdd)
 
 
-def toggle_mv(trace, vdd, sample_delay_s, count, first=0, edges=READY_EDGE):
+def toggle_mv(trace, vdd, count, first=0, edges=READY_EDGE):
     """Input where the sign bit toggles, midway between the highest input coded
     negative and the lowest coded positive; None when it never toggled."""
     negative, positive = [], []
-    for _, _, units, character in frames(trace, vdd, sample_delay_s, count, first, edges):
+    for _, _, units, character in frames(trace, vdd, count, first, edges):
         (positive if character & 0x80 else negative).append(g711.units_to_mv(units))
     if not negative or not positive:
         return None, negative, positive
@@ -92,11 +91,11 @@ def toggle_mv(trace, vdd, sample_delay_s, count, first=0, edges=READY_EDGE):
     return (max(negative) + min(positive)) / 2, negative, positive
 
 
-def worst_miss(trace, vdd, sample_delay_s, count):
+def worst_miss(trace, vdd, count):
     """Prints each frame's input and code against the ideal coder, and returns
     the worst distance outside the code's interval, in allowances."""
     worst = 0.0
-    for frame, when, units, character in frames(trace, vdd, sample_delay_s, count):
+    for frame, when, units, character in frames(trace, vdd, count):
         miss = g711.miss(units, character)
         worst = max(worst, miss)
         print(f"frame {frame:2d} at {when * 1e3:.4f} ms: input {units:9.2f} units, "

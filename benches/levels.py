@@ -10,7 +10,6 @@ from decks import deck, header, pins, search, simulate
 from frames import CLOCK_S, READY_EDGE, ROOT, g711, toggle_mv, value_at
 from levels_deck import SLOTS, frame_codes, slot_end, sources
 
-SAMPLE_DELAY_S = 0.6e-6
 SEARCH_FRAMES = 6
 FIRST_MOVE_V = 0.256e-3
 LOADED_READY_EDGE = 24
@@ -28,7 +27,7 @@ stops, moves = search(READY_EDGE, SEARCH_FRAMES, FIRST_MOVE_V, vdd)
 trace = simulate("offset", deck("dromu levels: calibration and sign-toggle search", header(), "dromu_cal",
                                 body, stop, "offset.dat", ["xdut.xsample.series_off", "vin_s", "agnd", "valid", "ready"] + CODE_PINS,
                                 stops, moves))
-offset_mv, _, _ = toggle_mv(trace, vdd, SAMPLE_DELAY_S, SEARCH_FRAMES)
+offset_mv, _, _ = toggle_mv(trace, vdd, SEARCH_FRAMES)
 if offset_mv is None:
     sys.exit("the sign bit did not toggle within the search range")
 print(f"offset_mv = {offset_mv:.4f}")
