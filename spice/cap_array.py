@@ -2,12 +2,13 @@
 """Writes spice/cap_array.spice: one cap_mim_m3_1 instance a unit, so that each unit draws its own mismatch."""
 import sys
 
-UNIT_W = 4.0          # 4 x 4 um unit, about 34 fF with the model's edge growth
-UNIT_L = 4.0
-HALF_L = 1.925        # same area over two: (4 + 0.15) * (1.925 + 0.15) = 4.15 * 4.15 / 2
-BOTTOM_FF_PER_UNIT = 1.0   # met3 plate and its strap to substrate, estimate
+UNIT_W = 7.0          # 7 x 7 um unit, about 102 fF with the model's edge growth; 26 pF in all keeps
+                      # 180 fF on top under 0.7 % of attenuation
+UNIT_L = 7.0
+HALF_L = 3.425        # same area over two: (7 + 0.15) * (3.425 + 0.15) = 7.15 * 7.15 / 2
+BOTTOM_FF_PER_UNIT = 3.0   # met3 plate and its strap to substrate, estimate
 BOTTOM_WIRE_FF = 5.0
-TOP_WIRE_FF = 25.0
+TOP_WIRE_FF = 40.0
 
 
 def lines():
