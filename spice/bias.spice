@@ -1,4 +1,10 @@
 .subckt bias vref ntail itrim iamp vdd vss
+xcore ntail iamp vdd vss bias_core
+xamp vx vref ntail og vdd vss bias_trim_amp
+xout og vx itrim vdd vss bias_trim_out
+.ends bias
+
+.subckt bias_core ntail iamp vdd vss
 
 * CONSTANT-GM CORE
 * xmn1 runs at the current density of a preamp input device, so the preamp gm is ten times its
@@ -29,15 +35,33 @@ xmn3 ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xmn5a iamp ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two units for the ground buffer
 xmn5b iamp ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* WIRE LOAD ESTIMATES
+cwntail ntail vss 20f
+cwiamp iamp vss 20f
+.ends bias_core
+
 * TRIM REFERENCE
 * The loop holds vx at vref, so xmqa and xmqb carry vref over 29 core segments and xmqc half of
 * that into the diode of the comparator's trim units. The unit current is a fixed fraction of
 * vref over a resistor matched to rs.
+* The amplifier and its output stage are separate subcircuits, so that the loop bench can open
+* the loop at the gate of xma with the block's own devices.
+.subckt bias_trim_amp vx vref ntail og vdd vss
+
+* AMPLIFIER
 xmn4 ot ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma od vx ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt keeps xmn4 out of triode with 0.6 V inputs
 xmb og vref ot vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp5 od od vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp6 og od vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE LOAD ESTIMATE
+cwvref vref vss 10f
+.ends bias_trim_amp
+
+.subckt bias_trim_out og vx itrim vdd vss
+
+* OUTPUT STAGE AND TRIM DIODE
 xmqa vx og vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two units, 1 uA
 xmqb vx og vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmqc itrim og vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, 0.5 uA
@@ -78,10 +102,6 @@ xrz1 og rz vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrz2 rz cz vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcc cz vx sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* WIRE LOAD ESTIMATES
-cwntail ntail vss 20f
+* WIRE LOAD ESTIMATE
 cwitrim itrim vss 20f
-cwvref vref vss 10f
-cwiamp iamp vss 20f
-
-.ends bias
+.ends bias_trim_out
