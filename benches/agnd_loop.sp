@@ -1,5 +1,5 @@
 agnd buffer loop gain at its worst load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/agnd_buffer.spice
 .param vdd=1.8
 .option num_threads=1

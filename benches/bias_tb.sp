@@ -1,5 +1,5 @@
 dromu bias: start-up after a 20 us supply ramp, and the trim reference loop
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias.spice
 .include ../spice/comparator.spice
 .temp 25
