@@ -97,9 +97,12 @@ xrt28 rt27 rt28 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrt29 rt28 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * MILLER COMPENSATION
-* The zero resistor is about 1/gm of xmqa and xmqb.
-xrz1 og rz vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrz2 rz cz vss sky130_fd_pr__res_high_po w=0.35 l=20
+* The zero resistor must stay above 1/gm of xmqa and xmqb together, 65 kOhm at tt and 76 kOhm
+* at fast_hot, or the zero falls into the right half plane within a few unity-gain frequencies.
+xrz1 og rz1 vss sky130_fd_pr__res_high_po w=0.35 l=20 ; four segments, 83 kOhm at tt
+xrz2 rz1 rz2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrz3 rz2 rz3 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrz4 rz3 cz vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcc cz vx sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * WIRE LOAD ESTIMATE
