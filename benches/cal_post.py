@@ -1,7 +1,9 @@
 import os
 import sys
 
-from frames import load, toggle_mv, value_at
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tools"))
+
+from frames import load, toggle_mv, value_at  # noqa: E402
 
 FRAMES = 6
 

@@ -3,7 +3,9 @@ import sys
 
 import numpy as np
 
-from frames import RESET_RELEASE_S, load, worst_miss
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tools"))
+
+from frames import RESET_RELEASE_S, load, worst_miss  # noqa: E402
 
 FRAMES = 16
 

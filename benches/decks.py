@@ -5,7 +5,9 @@ import re
 import subprocess
 import sys
 
-from frames import CLOCK_S, ROOT, load
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tools"))
+
+from frames import CLOCK_S, ROOT, load  # noqa: E402
 
 DUT = """xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti5 ti4 ti3 ti2
 + ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
@@ -61,7 +63,8 @@ def search(ready_edge, frames, first_move_v, vdd):
     ]
 
 
-def deck(title, head, top, body, stop_s, data, vectors, before=(), after=()):
+def deck(title, head, top, body, stop_s, data, vectors, before=(), after=(), power=None, uic=False):
+    """A whole deck; power replaces the steady supply and power-on reset."""
     includes = [read(ROOT, "spice", "dromu.spice")]
     if top == "dromu_cal":
         includes.append(read(ROOT, "benches", "cal_core.spice"))
@@ -71,13 +74,14 @@ def deck(title, head, top, body, stop_s, data, vectors, before=(), after=()):
         read(os.environ["SIGNOFF_NETLIST"]),
         *includes,
         read(ROOT, "benches", "harness.spice"),
+        power if power is not None else read(ROOT, "benches", "power_on.spice"),
         DUT.format(top=top),
         body,
         ".control",
         "set num_threads=1",
         "save " + " ".join(vectors),
         *before,
-        f"tran 20n {stop_s:.6g} 0 1u",
+        f"tran 20n {stop_s:.6g} 0 1u" + (" uic" if uic else ""),
         *after,
         "set wr_singlescale",
         "set wr_vecnames",

@@ -1,6 +1,9 @@
 import os
+import sys
 
-from frames import load, worst_miss
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tools"))
+
+from frames import load, worst_miss  # noqa: E402
 
 FRAMES = 8
 

@@ -4,11 +4,9 @@ import sys
 
 import numpy as np
 
+import g711
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
-
-from tools import g711  # noqa: E402
-
 CLOCK_S = 7.8125e-6
 READY_EDGE = 102          # falling edges from reset release to ready
 RESET_RELEASE_S = 1.005e-6
@@ -43,8 +41,8 @@ def first_falling_edge_after(time_s):
     return int(np.floor(time_s / CLOCK_S)) + 1
 
 
-def ready_edge(edges=READY_EDGE):
-    return first_falling_edge_after(RESET_RELEASE_S) + edges - 1
+def ready_edge(edges=READY_EDGE, release=RESET_RELEASE_S):
+    return first_falling_edge_after(release) + edges - 1
 
 
 OPEN_NODE = "v(xdut.xsample.series_off)"
@@ -62,14 +60,32 @@ def opening(trace, strobe, vdd):
     return float(np.interp(vdd / 2, [level[index - 1], level[index]], [time[index - 1], time[index]]))
 
 
-def frames(trace, vdd, count, first=0, edges=READY_EDGE):
+TOP_NODE = "v(xdut.top)"
+TRACK_TOLERANCE_V = 1e-3
+TRACK_LEAD_S = 50e-9
+
+
+def tracked(trace, frame, sample):
+    """Fails unless top followed the input up to the sampling instant, so that a
+    frame coded from a stale top is never read as the coder's answer."""
+    if TOP_NODE not in trace:
+        sys.exit(f"the run saved no {TOP_NODE}, so its frames cannot be checked")
+    when = sample - TRACK_LEAD_S
+    error = value_at(trace, TOP_NODE, when) - value_at(trace, "v(vin_s)", when)
+    if abs(error) > TRACK_TOLERANCE_V:
+        sys.exit(f"frame {frame}: top is {error * 1e3:+.3f} mV from the input just before the sample")
+
+
+def frames(trace, vdd, count, first=0, edges=READY_EDGE, release=RESET_RELEASE_S):
     """Yields (frame, sample time, input in units, character) for frames after ready."""
+    start = ready_edge(edges, release)
     for frame in range(first, first + count):
-        strobe = (ready_edge(edges) + 7 + 16 * frame + 0.5) * CLOCK_S
+        strobe = (start + 7 + 16 * frame + 0.5) * CLOCK_S
         sample = opening(trace, strobe, vdd)
+        tracked(trace, frame, sample)
         units = (value_at(trace, "v(vin_s)", sample) - value_at(trace, "v(agnd)", sample)) \
             / g711.FULL_SCALE_V * g711.MAX_UNITS
-        out = (ready_edge(edges) + 16 * (frame + 1) + 0.5) * CLOCK_S
+        out = (start + 16 * (frame + 1) + 0.5) * CLOCK_S
         if out > trace["time"][-1]:
             sys.exit(f"frame {frame} ends after the simulation")
         if value_at(trace, "v(valid)", out) < vdd / 2:
@@ -77,11 +93,11 @@ def frames(trace, vdd, count, first=0, edges=READY_EDGE):
         yield frame, sample, units, character_at(trace, out, vdd)
 
 
-def toggle_mv(trace, vdd, count, first=0, edges=READY_EDGE):
+def toggle_mv(trace, vdd, count, first=0, edges=READY_EDGE, release=RESET_RELEASE_S):
     """Input where the sign bit toggles, midway between the highest input coded
     negative and the lowest coded positive; None when it never toggled."""
     negative, positive = [], []
-    for _, _, units, character in frames(trace, vdd, count, first, edges):
+    for _, _, units, character in frames(trace, vdd, count, first, edges, release):
         (positive if character & 0x80 else negative).append(g711.units_to_mv(units))
     if not negative or not positive:
         return None, negative, positive
