@@ -2,6 +2,7 @@ dromu cal: start-up calibration, then a search for the input where code7 toggles
 .include spice/dromu.spice
 .include benches/cal_core.spice
 .include benches/harness.spice
+.include benches/power_on.spice
 .include benches/pins_idle.spice
 xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti5 ti4 ti3 ti2
 + ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
@@ -12,7 +13,7 @@ bsig vin_s 0 v=v(agnd)+v(level)
 
 .control
 set num_threads=1
-save xdut.xsample.series_off vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
+save xdut.xsample.series_off xdut.top vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
 
 * SEARCH: after each frame's code the input moves half as far as before, toward the
 * sign boundary, from 0.256 mV, so it spans +-0.5 mV in 6 frames; frames start at
@@ -43,6 +44,6 @@ end
 
 set wr_singlescale
 set wr_vecnames
-wrdata cal.dat v(xdut.xsample.series_off) v(vin_s) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata cal.dat v(xdut.xsample.series_off) v(xdut.top) v(vin_s) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

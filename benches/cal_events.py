@@ -59,7 +59,7 @@ else:
 ready = ready_edge(READY_EDGE, release)
 stop = (ready + 16 * SEARCH_FRAMES + 1) * CLOCK_S
 stops, moves = search(ready, SEARCH_FRAMES, FIRST_MOVE_V, vdd)
-vectors = ["xdut.xsample.series_off", "xdut.xsample.opened", "vin_s", "agnd", "valid", "ready"] \
+vectors = ["xdut.xsample.series_off", "xdut.xsample.opened", "xdut.top", "vin_s", "agnd", "valid", "ready"] \
     + CODE_PINS + TRIM_PINS
 trace = simulate(case, deck(f"dromu calibration after {case.replace('_', ' ')}", header(), "dromu_cal",
                             body, stop, f"{case}.dat", vectors, stops, moves, power=power,

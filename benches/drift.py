@@ -32,7 +32,7 @@ stop = (LOADED_READY_EDGE + 16 * SEARCH_FRAMES + 1) * CLOCK_S
 stops, moves = search(LOADED_READY_EDGE, SEARCH_FRAMES, FIRST_MOVE_V, vdd)
 trace = simulate("held", deck(f"dromu drift: trim held at {os.environ['SIGNOFF_TEMP']} C", header(),
                               "dromu_cal", body, stop, "held.dat",
-                              ["xdut.xsample.series_off", "vin_s", "agnd", "valid", "ready"] + CODE_PINS, stops, moves))
+                              ["xdut.xsample.series_off", "xdut.top", "vin_s", "agnd", "valid", "ready"] + CODE_PINS, stops, moves))
 offset, _, _ = toggle_mv(trace, vdd, SEARCH_FRAMES, edges=LOADED_READY_EDGE)
 if offset is None:
     sys.exit("the sign bit did not toggle within the search range")

@@ -25,7 +25,7 @@ body = pins() + "\nvlevel level 0 dc 0\nbsig vin_s 0 v=v(agnd)+v(level)\n"
 stop = (READY_EDGE + 16 * SEARCH_FRAMES + 1) * CLOCK_S
 stops, moves = search(READY_EDGE, SEARCH_FRAMES, FIRST_MOVE_V, vdd)
 trace = simulate("offset", deck("dromu levels: calibration and sign-toggle search", header(), "dromu_cal",
-                                body, stop, "offset.dat", ["xdut.xsample.series_off", "vin_s", "agnd", "valid", "ready"] + CODE_PINS,
+                                body, stop, "offset.dat", ["xdut.xsample.series_off", "xdut.top", "vin_s", "agnd", "valid", "ready"] + CODE_PINS,
                                 stops, moves))
 offset_mv, _, _ = toggle_mv(trace, vdd, SEARCH_FRAMES)
 if offset_mv is None:

@@ -206,8 +206,10 @@ module dromu_ctrl (
   assign sel_vss_n = ~sel_vss;
   assign tap_sel_n = ~tap_sel;
 
+  // Both legs stay off through reset and the first wait clocks, which clears the
+  // sampling switch's open latch and charges the AGND leg's boost capacitor.
   assign trk_vin  = run && phase <= 4'd7;
-  assign trk_agnd = !run;
+  assign trk_agnd = (state == S_CAL) || (state == S_WAIT && wait_count >= 5'd2);
   assign arm      = run && phase == 4'd7;
 
 endmodule
