@@ -3,7 +3,7 @@ COSIM   := build/cosim/dromu_cosim.so
 RTL     := rtl/dromu_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cosim spice test signoff tone drift-seeds clean
+.PHONY: all cosim spice test signoff tone drift-seeds levels-seeds crossings clean
 
 all: cosim spice
 
@@ -42,4 +42,20 @@ clean:
 # SWEEPS OUTSIDE CI
 # The drift bench on the calibration's eight mismatch seeds at the typical corner.
 drift-seeds: all
-	signoff sim signoff/dromu.toml drift --corner tt --samples 8
+	signoff sim signoff/dromu.toml drift --corner tt --samples 8 -j 8
+
+# The levels bench on the same eight mismatch seeds at the typical corner.
+levels-seeds: all
+	signoff sim signoff/dromu.toml levels --corner tt --samples 8 -j 8
+
+# Each block's shortest bench once at the crossings of the supply, temperature
+# and process ranges, nominal devices; figures are copied into doc/crossings.rst.
+CROSSINGS := ss_cold ff_hot_low_supply ss_passives_low ff_passives_high
+CROSSING_BENCHES := switch agnd_loop bias_loop startup cal levels
+crossings: all
+	mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 6 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
+	  cat build/crossings/$$corner.log; \
+	done; exit $$status

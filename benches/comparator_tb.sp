@@ -1,5 +1,5 @@
 dromu comparator: offset, trim and decisions with the bias block
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias.spice
 .include ../spice/comparator.spice
 .temp 25
