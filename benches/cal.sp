@@ -1,37 +1,78 @@
-dromu cal: start-up calibration, then a search for the input where code7 toggles
+dromu cal: offset at the reset trim code, then start-up calibration and a search for the input where code7 toggles
 .include spice/dromu.spice
 .include benches/cal_core.spice
 .include benches/harness.spice
-.include benches/power_on.spice
 .include benches/pins_idle.spice
 xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti5 ti4 ti3 ti2
 + ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
 + vdd 0 dromu_cal
+
+* SUPPLY AND RESETS
+* The first reset loads trim code 32 for the search at the reset code, the second
+* one, after that search, starts the calibration.
+.param second_reset={32.25*tclk}
+vdd vdd 0 {vdd}
+vrst rst_s 0 pwl(0 {vdd} 0.1u {vdd} 0.105u 0 1u 0 1.005u {vdd} {second_reset} {vdd}
++ {second_reset+5n} 0 {second_reset+1u} 0 {second_reset+1.005u} {vdd})
+rrst rst_s rst_n 1k
+vtld trim_ld 0 pwl(0 {vdd} {second_reset} {vdd} {second_reset+5n} 0)
+vti5 ti5 0 {vdd}
 
 vlevel level 0 dc 0
 bsig vin_s 0 v=v(agnd)+v(level)
 
 .control
 set num_threads=1
-save xdut.xsample.series_off xdut.top vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
-
-* SEARCH: after each frame's code the input moves half as far as before, toward the
-* sign boundary, from 0.256 mV, so it spans +-0.5 mV in 6 frames; frames start at
-* the 102nd falling edge
+save xdut.xsample.series_off xdut.top xdut.cmp vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
 let tclk = 7.8125e-6
+
+* STOPS
+* At the reset code the input moves after each of the eight tracking strobes of the
+* first frame, from the 24th falling edge; after calibration it moves after each
+* frame's code, frames starting at the 134th falling edge.
+let step = 1
+while step < 9
+  let when = (24 + step + 0.1) * tclk
+  stop when time = $&when
+  let step = step + 1
+end
 let frame = 0
 while frame < 5
-  let when = (102 + 16 * (frame + 1) + 0.5) * tclk
+  let when = (134 + 16 * (frame + 1) + 0.5) * tclk
   stop when time = $&when
   let frame = frame + 1
 end
-tran 20n 1.56m 0 1u
+tran 20n 1.81m 0 1u
+
+* SEARCH AT THE RESET CODE
+* half as far as before each time, from 4.096 mV, so it spans +-8.1 mV in 8 strobes
 let level = 0
+let move = 4.096e-3
+let step = 1
+while step < 9
+  let decision = v(xdut.cmp)[length(v(xdut.cmp)) - 1]
+  if step < 8
+    if decision > 0.8
+      let level = level - move
+    else
+      let level = level + move
+    end
+    let move = move / 2
+  else
+    let level = 0
+  end
+  alter vlevel dc = $&level
+  let step = step + 1
+  resume
+end
+
+* SEARCH AFTER CALIBRATION
+* from 0.256 mV after each frame's code, so it spans +-0.5 mV in 6 frames
 let move = 0.256e-3
 let frame = 0
 while frame < 5
   let sign = v(code7)[length(v(code7)) - 1]
-  if sign > 0.9
+  if sign > 0.8
     let level = level - move
   else
     let level = level + move
@@ -44,6 +85,6 @@ end
 
 set wr_singlescale
 set wr_vecnames
-wrdata cal.dat v(xdut.xsample.series_off) v(xdut.top) v(vin_s) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata cal.dat v(xdut.xsample.series_off) v(xdut.top) v(xdut.cmp) v(vin_s) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

@@ -87,3 +87,38 @@ a bias capacitor moving with the trial puts at 3 units on both polarities. The
 bench now prints that step, measured from the sign boundary and averaged over
 the two polarities, so that a shift common to both drops out: 0.985 units at tt
 from the records of the same run.
+
+Sampling path left open through the calibration after power-up or a reset
+-------------------------------------------------------------------------
+
+The open latch of the sampling switch clears only while both of its legs are
+off, and the controller held the AGND leg on from reset until ready. A run of
+the power-up bench at slow_cold with that controller (20 us supply ramp with
+``uic``, the latch tilted set by 50 fF on one of its nodes, nominal devices)
+kept the latch set through all 78 votes. The top plate stayed 1 mV above vss,
+every vote went one way, and the trim ended at 63, where the comparator bench
+puts the offset at -7.1 mV. The reset bench at tt (trim loaded, input 0.3 V
+above AGND, reset 0.8 us after the second frame's opening) ended at trim 0 for
+the same reason. Both runs still printed a toggle within 0.01 mV, because the
+first frame after ready was coded from the stale top plate and the halving
+search took it for the sign boundary.
+
+The controller now keeps both legs off while reset is asserted and for two wait
+clocks after it, which clears the latch and charges the AGND leg's boost
+capacitor, and only then turns the AGND leg on. The frame reader fails any frame
+whose top plate was more than 1 mV from the input just before the sample, so a
+stale top can no longer pass as a toggle. With the new controller the same two
+runs calibrate to trim 32 (nominal devices), and the rows ``cal_from_power_up``
+and ``cal_after_reset`` keep both cases.
+
+Trim reference loop short of margin at fast_hot
+-----------------------------------------------
+
+The first loop bench of the bias block's trim reference gave 54.0 deg and 7.0 dB
+at fast_hot (67.1 deg and 11.3 dB at tt). The zero resistor was two segments
+(42 kOhm), below 1/gm of the output pair at every corner (57 kOhm at slow_cold,
+65 kOhm at tt, 76 kOhm at fast_hot), which left a right-half-plane zero near
+8 MHz, about twice the 3.6 MHz unity-gain frequency. Four segments keep the
+resistor above 1/gm at every corner and move the zero into the left half plane
+without changing the DC current. The loop now has 76.2 deg and 15.6 dB at
+fast_hot.

@@ -179,3 +179,86 @@ def test_valid_low_fails():
     trace["v(valid)"][:] = 0.0
     with pytest.raises(SystemExit):
         list(frames.frames(trace, VDD, 1))
+
+
+# TRACKING DECISIONS STROBE BY STROBE
+
+FIRST_EDGE = 24
+
+
+def strobes(inputs_mv, offset_mv):
+    """A trace of tracking strobes: each input held from the falling edge before
+    its strobe, each decision held from 1 us after its strobe."""
+    end = (FIRST_EDGE + len(inputs_mv) + 1) * frames.CLOCK_S
+    time = np.arange(0.0, end, STEP_S)
+    vin = np.full_like(time, AGND)
+    decision = np.zeros_like(time)
+    for index, millivolts in enumerate(inputs_mv):
+        strobe = (FIRST_EDGE + index + 0.5) * frames.CLOCK_S
+        vin[time >= strobe - 0.5 * frames.CLOCK_S] = AGND + millivolts / 1e3
+        decision[time >= strobe + 1e-6] = VDD if millivolts > offset_mv else 0.0
+    return {"time": time, "v(agnd)": np.full_like(time, AGND), "v(vin_s)": vin,
+            frames.TOP_NODE: vin.copy(), frames.DECISION_NODE: decision}
+
+
+def halving(offset_mv, first_move_mv=4.096, count=8):
+    levels, level, move = [], 0.0, first_move_mv
+    for _ in range(count):
+        levels.append(level)
+        level += -move if level > offset_mv else move
+        move /= 2
+    return levels
+
+
+@pytest.mark.parametrize("offset_mv", [-5.3, -0.01, 0.3, 6.2])
+def test_strobe_toggle_finds_a_known_offset(offset_mv):
+    found, _, _ = frames.strobe_toggle_mv(strobes(halving(offset_mv), offset_mv), VDD, FIRST_EDGE, 8)
+    assert found == pytest.approx(offset_mv, abs=0.064)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_strobe_toggle_picks_the_inner_inputs(order):
+    inputs = [-3.0, -0.5, 0.25, 2.0][::order]
+    found, negative, positive = frames.strobe_toggle_mv(strobes(inputs, 0.0), VDD, FIRST_EDGE, 4)
+    assert found == pytest.approx(-0.125, abs=1e-6)
+    assert sorted(negative) == pytest.approx([-3.0, -0.5]) and sorted(positive) == pytest.approx([0.25, 2.0])
+
+
+def test_strobe_toggle_swapped_decision_is_caught():
+    trace = strobes(halving(1.0), 1.0)
+    trace[frames.DECISION_NODE] = VDD - trace[frames.DECISION_NODE]
+    found, _, _ = frames.strobe_toggle_mv(trace, VDD, FIRST_EDGE, 8)
+    assert found is None or abs(found - 1.0) > 1.0
+
+
+def test_strobe_toggle_outside_the_range_is_none():
+    found, _, _ = frames.strobe_toggle_mv(strobes(halving(9.0), 9.0), VDD, FIRST_EDGE, 8)
+    assert found is None
+
+
+def test_strobe_toggle_missing_decision_fails():
+    trace = strobes(halving(0.0), 0.0)
+    del trace[frames.DECISION_NODE]
+    with pytest.raises(SystemExit):
+        frames.strobe_toggle_mv(trace, VDD, FIRST_EDGE, 8)
+
+
+def test_strobe_toggle_decision_between_levels_fails():
+    trace = strobes(halving(0.0), 0.0)
+    trace[frames.DECISION_NODE][:] = VDD / 2
+    with pytest.raises(SystemExit):
+        frames.strobe_toggle_mv(trace, VDD, FIRST_EDGE, 8)
+
+
+def test_strobe_toggle_stale_top_fails():
+    trace = strobes(halving(0.0), 0.0)
+    trace[frames.TOP_NODE][:] = 0.0
+    with pytest.raises(SystemExit):
+        frames.strobe_toggle_mv(trace, VDD, FIRST_EDGE, 8)
+
+
+def test_strobe_toggle_truncated_record_fails():
+    trace = strobes(halving(0.0), 0.0)
+    cut = len(trace["time"]) // 2
+    with pytest.raises(SystemExit):
+        frames.strobe_toggle_mv({name: values[:cut] for name, values in trace.items()}, VDD, FIRST_EDGE, 8)

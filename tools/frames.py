@@ -93,18 +93,47 @@ def frames(trace, vdd, count, first=0, edges=READY_EDGE, release=RESET_RELEASE_S
         yield frame, sample, units, character_at(trace, out, vdd)
 
 
-def toggle_mv(trace, vdd, count, first=0, edges=READY_EDGE, release=RESET_RELEASE_S):
-    """Input where the sign bit toggles, midway between the highest input coded
-    negative and the lowest coded positive; None when it never toggled."""
-    negative, positive = [], []
-    for _, _, units, character in frames(trace, vdd, count, first, edges, release):
-        (positive if character & 0x80 else negative).append(g711.units_to_mv(units))
+def midpoint(negative, positive):
+    """Toggle midway between the highest input decided negative and the lowest
+    decided positive; None when the decisions never changed sign."""
     if not negative or not positive:
         return None, negative, positive
     if max(negative) > min(positive):
-        print(f"sign not monotonic: {max(negative):+.4f} mV coded negative, "
-              f"{min(positive):+.4f} mV coded positive", file=sys.stderr)
+        print(f"sign not monotonic: {max(negative):+.4f} mV decided negative, "
+              f"{min(positive):+.4f} mV decided positive", file=sys.stderr)
     return (max(negative) + min(positive)) / 2, negative, positive
+
+
+def toggle_mv(trace, vdd, count, first=0, edges=READY_EDGE, release=RESET_RELEASE_S):
+    """Input where the sign bit of the frames' codes toggles."""
+    negative, positive = [], []
+    for _, _, units, character in frames(trace, vdd, count, first, edges, release):
+        (positive if character & 0x80 else negative).append(g711.units_to_mv(units))
+    return midpoint(negative, positive)
+
+
+DECISION_NODE = "v(xdut.cmp)"
+DECISION_DELAY_S = 2e-6
+
+
+def strobe_toggle_mv(trace, vdd, first_edge, count):
+    """Input where the comparator's tracking decisions toggle, over count strobes
+    from the rising edge after falling edge first_edge; each decision is read from
+    the comparator's held output 2 us after its strobe."""
+    if DECISION_NODE not in trace:
+        sys.exit(f"the run saved no {DECISION_NODE}")
+    negative, positive = [], []
+    for strobe_index in range(count):
+        strobe = (first_edge + strobe_index + 0.5) * CLOCK_S
+        if strobe + DECISION_DELAY_S > trace["time"][-1]:
+            sys.exit(f"strobe {strobe_index} is decided after the simulation ends")
+        tracked(trace, strobe_index, strobe)
+        millivolts = (value_at(trace, "v(vin_s)", strobe) - value_at(trace, "v(agnd)", strobe)) * 1e3
+        decision = value_at(trace, DECISION_NODE, strobe + DECISION_DELAY_S)
+        if vdd * 0.2 < decision < vdd * 0.8:
+            sys.exit(f"strobe {strobe_index}: the decision is {decision:.3f} V, neither low nor high")
+        (positive if decision > vdd / 2 else negative).append(millivolts)
+    return midpoint(negative, positive)
 
 
 def worst_miss(trace, vdd, count):
