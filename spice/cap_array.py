@@ -6,9 +6,6 @@ UNIT_W = 7.0          # 7 x 7 um unit, about 102 fF with the model's edge growth
                       # 180 fF on top under 0.7 % of attenuation
 UNIT_L = 7.0
 HALF_L = 3.425        # same area over two: (7 + 0.15) * (3.425 + 0.15) = 7.15 * 7.15 / 2
-BOTTOM_FF_PER_UNIT = 3.0   # met3 plate and its strap to substrate, estimate
-BOTTOM_WIRE_FF = 5.0
-TOP_WIRE_FF = 40.0
 
 
 def lines():
@@ -22,12 +19,6 @@ def lines():
             out.append(f"xc{bit}_{unit} top b{bit} sky130_fd_pr__cap_mim_m3_1 w={UNIT_W} l={UNIT_L}")
     out.append("* bias capacitor, half a unit")
     out.append(f"xcb top bb sky130_fd_pr__cap_mim_m3_1 w={UNIT_W} l={HALF_L}")
-    out.append("* estimated wire loads")
-    out.append(f"ctop_wire top vss {TOP_WIRE_FF}f")
-    for bit in range(8):
-        load = BOTTOM_FF_PER_UNIT * 2 ** bit + BOTTOM_WIRE_FF
-        out.append(f"cb{bit}_wire b{bit} vss {load:g}f")
-    out.append(f"cbb_wire bb vss {BOTTOM_FF_PER_UNIT / 2 + BOTTOM_WIRE_FF:g}f")
     out.append(".ends cap_array")
     return out
 
