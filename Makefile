@@ -3,9 +3,9 @@ COSIM   := build/cosim/dromu_cosim.so
 RTL     := rtl/dromu_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cosim spice test signoff tone drift-seeds clean
+.PHONY: all cosim spice layout test signoff tone drift-seeds clean
 
-all: cosim spice
+all: cosim spice layout
 
 # CONTROLLER FOR D_COSIM
 $(COSIM): rtl/dromu_cosim.v $(RTL)
@@ -20,6 +20,15 @@ spice/cap_array.spice: spice/cap_array.py
 	python3 spice/cap_array.py $@
 
 spice: spice/cap_array.spice
+
+# LAYOUT
+# PYTHON_EXE is the interpreter that has the klayout module.
+build/layout/cap_array.gds: layout/cap_array.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module"; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/cap_array.py $@
+
+layout: build/layout/cap_array.gds
 
 VENV := $(CURDIR)/build/venv/bin
 export PATH := $(if $(wildcard $(VENV)),$(VENV):,)$(PATH)
