@@ -3,9 +3,9 @@ COSIM   := build/cosim/dromu_cosim.so
 RTL     := rtl/dromu_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cosim spice test signoff tone drift-seeds levels-seeds crossings clean
+.PHONY: all cosim spice layout test signoff tone drift-seeds levels-seeds crossings clean
 
-all: cosim spice
+all: cosim spice layout
 
 # CONTROLLER FOR D_COSIM
 $(COSIM): rtl/dromu_cosim.v $(RTL)
@@ -20,6 +20,16 @@ spice/cap_array.spice: spice/cap_array.py
 	python3 spice/cap_array.py $@
 
 spice: spice/cap_array.spice
+
+# LAYOUT
+# PYTHON_EXE, where the machine sets it, names an interpreter with the klayout
+# module; the project's own environment installs klayout otherwise.
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+build/layout/cap_array.gds: layout/cap_array.py
+	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "$(LAYOUT_PYTHON) has no klayout module"; exit 1; }
+	$(LAYOUT_PYTHON) layout/cap_array.py $@
+
+layout: build/layout/cap_array.gds
 
 VENV := $(CURDIR)/build/venv/bin
 export PATH := $(if $(wildcard $(VENV)),$(VENV):,)$(PATH)
