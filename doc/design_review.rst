@@ -4,9 +4,13 @@ Design review
 The plan was reviewed before design by readers who had no part in it and had only
 the specification, the limits and the plan. They worked cases by hand and ran no
 simulation. A second reading of the plan raised two more cases (11 and 12 below).
+The first cut on transistors was then reviewed the same way from its netlists
+(cases 13 to 20). For each of those the shortest simulation that would show the
+case was run first, and the design was mended where it failed.
 The table keeps each finding with its failing case, its severity, the fix taken in
 the design and the test or run that covers it. Where a row names a bench, the figure
-comes from the schematic with estimated wire loads; the array is not drawn yet.
+comes from the schematic with estimated wire loads, except where it says that the
+array was extracted.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +109,61 @@ comes from the schematic with estimated wire loads; the array is not drawn yet.
        local circuit in the sampling switch; the tone is compared with the input
        on that uniform grid.
      - ``coder_tone_tt``.
+   * - 13
+     - The sampling switch's open latch cleared only with both legs off, and the
+       AGND leg stayed on from reset to ready. A latch that powered up set, or
+       one set in a frame that a reset cut after the opening, held the path
+       open for all 78 votes. Run with the old controller: trim 63 after a
+       supply ramp at slow_cold, trim 0 after a reset in a hold at tt.
+     - blocker
+     - Both legs stay off through reset and two wait clocks, which clears the
+       latch and charges the AGND leg's boost capacitor. Frames are read only
+       where top tracked the input just before the sample.
+     - Project rows ``cal_from_power_up`` (slow_cold, 20 us ramp with ``uic``,
+       latch tilted set) and ``cal_after_reset`` (tt).
+   * - 14
+     - About 1.7 % of attenuation from the parasitic on top put an input 1.7 %
+       below the top decision level of segment 7 one code high, a miss of 1.04
+       allowances, and the coder bench had no input there.
+     - serious
+     - Unit capacitor of 7 x 7 um (26 pF in all), array drawn with a single
+       met4 line a column on top (38.3 fF extracted). The coder bench has inputs
+       1.7 % below the top level of segments 4 to 7, both polarities.
+     - ``coder_every_corner`` and ``fs_gain`` on the extracted array;
+       ``array_top_parasitic`` in the array's own configuration.
+   * - 15
+     - The bootstrapped gates reached 3.35 V above the substrate at fast_hot,
+       with no check of the voltage across any device.
+     - serious
+     - SWITCH_FIX
+     - Project row ``switch_terminal_v`` (fast_hot).
+   * - 16
+     - The bias block's trim reference is a feedback amplifier with no
+       stability row. Run: 54.0 deg and 7.0 dB at fast_hot.
+     - serious
+     - Zero resistor from two to four segments, above 1/gm of the output pair.
+     - ``bias_loop_phase_margin``, ``bias_loop_gain_margin``.
+   * - 17
+     - The AGND loop bench ran on an ideal 2 uA bias and never without its
+       100 kOhm load.
+     - minor
+     - The bench feeds the buffer from the bias block and adds 50 pF alone,
+       which is the worst load (62.0 deg at fast_hot).
+     - ``agnd_phase_margin``, ``agnd_gain_margin``.
+   * - 18
+     - The offset before trim was not printed.
+     - minor
+     - The cal bench searches the tracking decisions of one frame with trim 32
+       loaded before it calibrates.
+     - Stretch row ``offset_raw``.
+   * - 19
+     - The frame reader and the settling measurement had no tests.
+     - minor
+     - Both moved to ``tools/`` with tests.
+     - ``tests/test_frames.py``, ``tests/test_settling.py``.
+   * - 20
+     - Four benches loaded the kit by an absolute path.
+     - minor
+     - ``$PDK_ROOT``.
+     - Every bench.
+

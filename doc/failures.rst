@@ -122,3 +122,24 @@ at fast_hot (67.1 deg and 11.3 dB at tt). The zero resistor was two segments
 resistor above 1/gm at every corner and move the zero into the left half plane
 without changing the DC current. The loop now has 76.2 deg and 15.6 dB at
 fast_hot.
+
+Top-plate wiring of the drawn array
+-----------------------------------
+
+The first drawing joined the top plates by a met4 bar along each row and one line
+over the middle column gap. The units beside that line (C0, C1, the bias
+capacitor and half of C3) took 2.0 to 2.35 fF each from the top wiring against
+1.8 fF for the others, which left C7 0.45 % short of 128 C0 on the extraction. A
+met4 line along every column gives each unit the same top wiring (1.59 to
+1.63 fF), and the worst ratio error fell to 0.03 %. A full met4 mesh (rows and
+columns) then raised the parasitic of top to 61.4 fF, because the row bars lie
+over 240 more gaps where they see the substrate. The column lines are now joined
+along the north row only, which gives 38.3 fF.
+
+Comparison read as a redirect in a bench
+----------------------------------------
+
+The first array bench took the larger of two ratio errors with ``>`` inside a
+``let`` in the control section. ngspice read it as an output redirection, wrote a
+file named ``worst`` and printed 0.008 % instead of 0.027 %. The bench now takes
+the larger value as (a + b + |a - b|) / 2.
