@@ -50,9 +50,10 @@ clean:
 	rm -rf build
 
 # SWEEPS OUTSIDE CI
-# The drift bench on the calibration's eight mismatch seeds at the typical corner.
+# The drift bench on the calibration's eight mismatch seeds at the typical corner,
+# each seed held at -40 and 125 C.
 drift-seeds: all
-	signoff sim signoff/dromu.toml drift --corner tt --samples 8 -j 8
+	signoff sim signoff/dromu.toml drift --corner tt --samples 8 --at temp=-40,125 -j 8
 
 # The levels bench on the same eight mismatch seeds at the typical corner.
 levels-seeds: all
