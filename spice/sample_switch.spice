@@ -5,43 +5,43 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 cwire out vss 1f  $ estimated wire
 .ends sample_switch_inverter
 
+* A stack node left floating at a rail is kicked past it by the channel charge
+* of the next device to turn off, and then sits there for microseconds with
+* more than the supply across the device above. A minimum device ties the
+* node to the far rail whenever the device below it is off.
 .subckt sample_switch_nand in1 in2 out vdd vss
 xn1 out in1 stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xn2 stack in2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+xfill stack in2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds the stack at vdd while xn2 is off
 xp1 out in1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the inverter
 xp2 out in2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the inverter
 cwire out vss 1f  $ estimated wire
 .ends sample_switch_nand
-
-.subckt sample_switch_nand3 in1 in2 in3 out vdd vss
-xn1 out in1 stack1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xn2 stack1 in2 stack2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xn3 stack2 in3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-xp1 out in1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the inverter
-xp2 out in2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the inverter
-xp3 out in3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the inverter
-cwire out vss 1f  $ estimated wire
-.ends sample_switch_nand3
 
 .subckt sample_switch_nor in1 in2 out vdd vss
 xn1 out in1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xn2 out in2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xp1 stack in1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the inverter, slow rise is harmless here
 xp2 out in2 stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as the inverter, slow rise is harmless here
+xdrain stack in1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds the stack at vss while xp1 is off
 cwire out vss 1f  $ estimated wire
 .ends sample_switch_nor
 
 * BOOTSTRAPPED NFET SWITCH
-* The gate sits one charged capacitor above signal, so the gate-source voltage
-* stays near 0.92 vdd over the whole input range. The boost pfets share one
-* n-well tied to boost. Turn-on is slow and harmless. Turn-off must be fast and
-* must not pull charge from signal, so the gate pulldown overpowers everything
-* else in the cell, and the bottom plate is reset only by recharge.
-.subckt sample_switch_bootstrap signal load on off recharge vdd vss width=1 drain_area=0.29 drain_perimeter=2.58 pull_length=0.15
+* The gate sits one charged capacitor above signal. The capacitor is sized for
+* about 0.8 vdd, which leaves room for a rest move across the switch and lets
+* xguard carry the pulldown within the supply. The boost pfets share one
+* n-well tied to boost. At turn-off the pulldown drags boost and the bottom
+* plate down with the gate until xcharge catches boost at vdd, so no device
+* sees more than the supply. The bottom plate is reset only once the gate is
+* down, and it is held at turn-on until control has been pulled down, because
+* the charge that control dumps into a floating plate lifts boost above the
+* supply while the gate is still low.
+.subckt sample_switch_bootstrap signal load on vdd vss width=1 drain_area=0.29 drain_perimeter=2.58 boost_side=6
 xswitch load gate signal vss sky130_fd_pr__nfet_01v8 w={width} l=0.15 ad={drain_area} as={0.29*width} pd={drain_perimeter} ps={2*(width+0.29)}  $ width from the on-resistance budget
 
 * boost capacitor, boost on the capm plate
-xboost boost bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF, ten times the gate node
+xboost boost bottom sky130_fd_pr__cap_mim_m3_1 w={boost_side} l={boost_side}  $ sets the boost to about 0.8 vdd
 cbottom_plate bottom vss 4f  $ estimated met3 plate to substrate
 cwell boost vss 6f  $ estimated n-well to substrate
 cwire_gate gate vss 2f  $ estimated wire
@@ -49,18 +49,29 @@ cwire_control control vss 1f  $ estimated wire
 
 * bottom plate
 xfollow bottom gate signal vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, its channel charge lands on signal at turn-off
-xreset bottom recharge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, the whole hold is there to reset
+xreset bottom recharge vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ holds the plate at vss while control is kicked down
+xrecharge_delay on on_n vdd vss sample_switch_inverter
+xrecharge_delay2 on_n on_late vdd vss sample_switch_inverter
+xrecharge_drive on_late recharge vdd vss sample_switch_inverter
+xrecharge_load recharge vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 14 fF, delays the reset until the gate is down
 
 * boost node
-xcharge vdd gate boost boost sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, low leakage while on
+xcharge vdd gate boost boost sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ strong enough to stop boost at vdd when the pulldown drags it
 xconnect gate control boost boost sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, the pulldown wins at once
 xrelease control gate boost boost sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, loses to xkick at turn-on
 xhold control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds control at bottom above vdd minus a threshold
 xkick control on bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, far stronger than xrelease
 
 * gate pulldown
-xguard gate vdd guard vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeps xpull below vdd
-xpull guard off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={pull_length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ short for the series switch, long elsewhere to cut leakage
+* pull rises with the first falling edge of on and falls only once on_late has
+* risen, so the pulldown lets go of the gate after control is down.
+xpull_drive on on_late pull vdd vss sample_switch_nand
+* The keeper holds guard at vdd while the switch is on. Left floating, guard
+* leaks down at 125 C and xguard then carries the whole boosted gate.
+xguard gate vdd guard vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ wide, so that guard stays near vdd minus a threshold
+xpull guard pull vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, limits the current that xguard has to carry
+xkeep guard pull vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, little channel charge to kick guard with
+cwire_guard guard vss 1f  $ estimated wire
 .ends sample_switch_bootstrap
 
 .subckt sample_switch vin agnd top trk_vin trk_agnd arm ck vdd vss
@@ -93,32 +104,35 @@ xsharpen ramp_n ck_late vdd vss sample_switch_inverter
 * switch for a moment.
 xtracking vin_off agnd_off tracking vdd vss sample_switch_nand
 xhold tracking hold vdd vss sample_switch_inverter
-xset armed ck_late ck_buffered set_n vdd vss sample_switch_nand3
-xlatch set_n opened_n opened vdd vss sample_switch_nand
-xlatch_clear tracking opened opened_n vdd vss sample_switch_nand
-xseries_on hold opened series_on vdd vss sample_switch_nor
+xwindow ck_late ck_buffered window_n vdd vss sample_switch_nand
+xwindow_drive window_n window vdd vss sample_switch_inverter
+xset armed window set_n vdd vss sample_switch_nand
+xlatch opened_n set_n opened vdd vss sample_switch_nand
+xlatch_clear opened tracking opened_n vdd vss sample_switch_nand
+xseries_on opened hold series_on vdd vss sample_switch_nor
 xseries_off series_on series_off vdd vss sample_switch_inverter
 
 * SWITCHES
-xvin vin common vin_on vin_off vin_off vdd vss sample_switch_bootstrap width=4 drain_area=1.16 drain_perimeter=8.58 pull_length=0.5
-xagnd agnd common agnd_on agnd_off agnd_off vdd vss sample_switch_bootstrap width=2 drain_area=0.58 drain_perimeter=4.58 pull_length=0.5
-xseries common top series_on series_off hold vdd vss sample_switch_bootstrap width=0.7 drain_area=0.203 drain_perimeter=1.28
+xvin vin common vin_on vdd vss sample_switch_bootstrap width=10 drain_area=2.9 drain_perimeter=20.58 boost_side=8  $ with xseries, settles a 0.6 V rest move on the array within the opening delay
+xagnd agnd common agnd_on vdd vss sample_switch_bootstrap width=2 drain_area=0.58 drain_perimeter=4.58  $ tracks a fixed level, small
+xseries common top series_on vdd vss sample_switch_bootstrap width=1.75 drain_area=0.5075 drain_perimeter=2.33  $ settling against pedestal and leakage on top
 xshunt common hold agnd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt to conduct at vdd/2 at slow_cold, weak is enough
 cwire_common common vss 5f  $ estimated wire
 
 * PEDESTAL COMPENSATION
 * The dummy (channel on top) and the compensator (gate on top) give back the
 * charge that the series switch leaves on top. Their slopes against vin are of
-* opposite sign, which keeps the sum flat over the input range. They switch two
-* gate delays after the series gate falls, so all of it stays on top.
+* opposite sign, which keeps the sum flat over the input range. They switch
+* once the series gate is down, so all of it stays on top.
 xcompensate_delay series_off compensate_n vdd vss sample_switch_inverter
+xcompensate_load compensate_n vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 14 fF, waits for the slower gate pulldown
 xcompensate_drive compensate_n compensate vdd vss sample_switch_inverter
-xcompensate compensate top compensate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, sized with xdummy at three corners
-xdummy top compensate top vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0 pd=1.78 ps=0  $ shares the series drain, sized with xcompensate
+xcompensate compensate top compensate vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68  $ sized with xdummy at three corners
+xdummy top compensate top vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0 pd=3.58 ps=0  $ shares the series drain, sized with xcompensate
 
 * LEAKAGE BALANCE
-* At 125 C the n+ junctions on top (series drain, dummy) leak about 16 pA to the
-* substrate. The p+ junctions of this device return the same from vdd.
-xbalance top vdd top vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matches the n+ leakage at fast_hot
+* At 125 C the n+ junctions on top (series drain, dummy) leak to the substrate.
+* The p+ junctions of this device return about the same from vdd.
+xbalance top vdd top vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ matches the n+ leakage at fast_hot
 cwire_top top vss 5f  $ estimated wire
 .ends sample_switch
