@@ -65,8 +65,8 @@ CROSSINGS := ss_cold ff_hot_low_supply ss_passives_low ff_passives_high
 CROSSING_BENCHES := switch agnd_loop bias_loop startup cal levels
 crossings: all
 	mkdir -p build/crossings
-	@status=0; for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 6 \
-	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || status=1; \
-	  cat build/crossings/$$corner.log; \
-	done; exit $$status
+	@pids=""; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(addprefix build/crossings/,$(addsuffix .log,$(CROSSINGS))); exit $$status

@@ -8,7 +8,8 @@ the transmitted mu-law character. One G.711 unit is 0.6 V / 8159 = 73.5 uV.
 The coder is a sign-magnitude successive-approximation converter. A single-ended
 array of eight binary-weighted MIM capacitors and a half-unit bias capacitor both
 samples the input and sets the segment end points from one 0.6 V reference, and a
-16-resistor string gives the 16 steps inside a segment. The sign is decided while the
+16-resistor string gives the 16 steps inside a segment. The array has 255 units of
+7 x 7 um (26 pF) and is drawn common-centroid with a ring of dummies. The sign is decided while the
 array still tracks the input, the array then rests on the side of that sign, and the
 sample is taken at a fixed delay after the last tracking strobe. A trimmed comparator
 and an analog-ground buffer complete the analog part. A SystemVerilog controller runs
@@ -44,9 +45,11 @@ edges and the controller acts on falling edges.
 | R8 | check strobe on the held sample; if it disagrees with the sign, the code is the smallest magnitude |
 | F8 to F14 | seven trials, three segment bits then four step bits; the bias capacitor steps out at F8 |
 
-After `rst_n` rises the controller waits 24 clocks, then trims the comparator
-with the input tied to AGND through the sampling switch's AGND leg: six trim bits
-from the MSB, each kept by the majority of 13 decisions, then the half-LSB cell.
+While `rst_n` is low and for two clocks after it rises, both legs of the sampling
+switch are off, which clears its open latch and charges the AGND leg's boost
+capacitor. The controller waits 24 clocks in all, then trims the comparator with
+the input tied to AGND through the sampling switch's AGND leg: six trim bits from
+the MSB, each kept by the majority of 13 decisions, then the half-LSB cell.
 `ready` rises 102 clocks after reset (0.80 ms).
 
 | port | direction | description |
@@ -66,57 +69,71 @@ from the MSB, each kept by the majority of 13 decisions, then the half-LSB cell.
 
 ## Results
 
-Every figure below comes from simulating the schematic (hand-written SPICE with
-junction areas and estimated wire loads; nothing is drawn yet) with ngspice and
-the controller through d_cosim. Unless a row says otherwise it is the worst over
-the typical, slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C)
-corners, from the `signoff run signoff/dromu.toml` of 2026-12-20 in a fresh clone
-(CI). That run voided the coder bench on a deck error, so its rows come from the
-fixed deck run alone at the three corners with `signoff sim` the same evening.
+Every figure below comes from ngspice with the controller through d_cosim. The
+capacitor array is simulated from its extraction (Magic, capacitance only); every
+other block is hand-written SPICE with junction areas and estimated wire loads.
+Unless a row says otherwise, a figure is the worst over the typical, slow_cold
+(ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C) corners, from `.ci/run` on a
+fresh clone of commit 641bb51 with an empty HOME (2026-12-21, 02:00 to 03:15 UTC),
+whose `signoff run signoff/dromu.toml` ended SIGNOFF OPEN and
+`signoff run signoff/cap_array.toml` SIGNOFF PASS.
 
 | row | limit | figure | where it comes from |
 |---|---|---|---|
-| offset after calibration | +-0.5 mV | -0.12 to +0.10 mV | cal bench, 8 mismatch seeds at each corner |
+| offset after calibration | +-0.5 mV | -0.216 to +0.104 mV | cal bench, 8 mismatch seeds at each corner |
 | offset after calibration, stretch | +-0.25 mV | met, as above | same runs |
-| offset before trim | printed | not measured yet | the trim codes found, 25 to 43 of 64, are printed instead |
-| offset with the 25 C trim held at -40 and 125 C | +-2 mV | -0.06 mV (0.13 mV bracket) | drift bench, no mismatch |
-| decision levels, segments 4 to 7 | 0.5 step | 0.147 step | levels bench, schematic array, fast_hot |
-| decision levels, segments 0 to 3 | 0.8 mV | 0.251 mV | levels bench, schematic array, fast_hot |
-| full-scale gain | +-0.2 dB | -0.152 dB | levels bench, fast_hot |
-| first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.96 to 0.99 units | levels records of the same run |
-| tone at -10 dBm0, worst distance outside the code's interval | 1 allowance | 0.207 | tone bench, tt, whole coder |
-| DC inputs in every segment, worst distance | 1 allowance | 0.60 (0.40 at tt and slow_cold) | coder bench, whole coder, fast_hot, run alone with `signoff sim` after the CI run |
-| ready after reset | 1 ms | 0.80 ms | coder bench, same runs |
-| supply current while converting | 150 uA at tt | 50.0 uA (37.2 at slow_cold, 73.8 at fast_hot) | coder bench, same runs |
-| AGND loop phase margin | 60 deg | 71.9 deg | agnd_loop bench, 50 pF and 5 pF loads |
-| AGND loop gain margin | 10 dB | 44.0 dB | agnd_loop bench |
-| bias and AGND settled after a 20 us ramp | 200 us | 25.1 us | startup bench, slow_cold |
-| sampling path resistance at slow_cold | 5 kOhm | 2.23 kOhm | sampling-switch bench |
-| hold droop at fast_hot | 0.1 mV | 0.001 mV | sampling-switch bench |
-| pedestal | 0.05 mV | 0.016 mV | sampling-switch bench |
+| offset before trim | printed | -1.06 to +2.08 mV | same runs, trim 32 loaded with the half-LSB cell in |
+| offset with the 25 C trim held at -40 and 125 C | +-2 mV | -0.064 mV at every corner | drift bench, nominal devices |
+| the same on the eight seeds at tt | +-2 mV | -0.19 to +0.19 mV | `make drift-seeds` of 2026-12-21 on commit 73f2f4f, before the sampling switch's last revision |
+| decision levels, segments 4 to 7 | 0.5 step | 0.088 step | levels bench, extracted array, fast_hot |
+| decision levels, segments 0 to 3 | 0.8 mV | 0.179 mV | levels bench, extracted array, slow_cold |
+| full-scale gain | +-0.2 dB | -0.073 dB | levels bench, extracted array, fast_hot |
+| first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.98 to 0.99 units | levels bench |
+| tone at -10 dBm0, worst distance outside the code's interval | 1 allowance | 0.178 | tone bench, tt, whole coder |
+| DC inputs in every segment and 1.7 % below the top of segments 4 to 7 | 1 allowance | 0.294 (tt), 0.074 (slow_cold), 0.037 (fast_hot) | coder bench, whole coder |
+| ready after reset | 1 ms | 0.80 ms | coder bench |
+| supply current while converting | 150 uA at tt | 50.0 uA (37.2 at slow_cold, 75.0 at fast_hot) | coder bench |
+| AGND loop phase margin | 60 deg | 62.0 deg | agnd_loop bench, fed from the bias block, 50 pF alone at fast_hot |
+| AGND loop gain margin | 10 dB | 29.0 dB | agnd_loop bench |
+| bias trim loop phase margin | 60 deg | 76.2 deg | bias_loop bench, fast_hot |
+| bias trim loop gain margin | 10 dB | 15.6 dB | bias_loop bench, fast_hot |
+| bias and AGND settled after a 20 us ramp | 200 us | 25.0 us | startup bench, slow_cold |
+| calibration after a supply ramp, latch tilted set | +-0.5 mV | +0.136 mV | power_up bench, slow_cold |
+| calibration after a reset in a frame's hold | +-0.5 mV | -0.104 mV | reset bench, tt |
+| sampling path resistance at slow_cold | 5 kOhm | 0.91 kOhm (AGND leg 1.20) | switch bench |
+| hold droop at fast_hot | 0.1 mV | 0.012 mV | switch bench |
+| pedestal | 0.05 mV | 0.021 mV | switch bench |
+| AGND error one clock after power-up | 0.1 mV | 0.0001 mV | switch bench |
+| worst terminal voltage in the sampling switch at fast_hot | 1.98 V | 2.171 V, missed | switch bench; edge spikes of 20 to 50 ps |
+| worst gate to bulk of an off device at fast_hot | 1.98 V | 1.9805 V, missed | switch bench |
+| parasitic of `top` in the drawn array | 120 fF | 38.3 fF | `signoff/cap_array.toml`, every corner |
 | gain tracking, model rows, logic rows | | not built | listed in `signoff/pending` |
 
-The tone run codes eight frames after calibration, with a zero crossing 0.2 us
-after the sign strobe of the fifth frame. That frame codes the smallest negative
-magnitude for an input of +2.25 units, which is 0.21 of the 0.8 mV allowance.
-
-Rows not yet met or not yet built are listed, with their reasons, in
-`signoff/pending`, which CI prints.
+The array is 151.8 x 170.2 um (25,836 um2) with its dummy ring and buses
+(`doc/cap_array.png`). Its worst binary ratio error on the extraction is 0.03 %.
+The worst coder figure at tt, 0.294, is an input of 147.8 units coded one step
+low, 0.24 mV outside its code's ideal interval and within the 0.8 mV allowance. Both missed rows are project rows on the
+sampling switch's device voltages, open in `signoff/pending` with their attempts.
+The whole `.ci/run` took 75 minutes on 8 cores against the 30-minute aim.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines
-(`signoff help` is its manual). `signoff run signoff/dromu.toml` runs every bench at
-the typical, slow_cold and fast_hot corners, with eight fixed mismatch seeds where the
-limits ask for them, and holds each figure to the limits in `signoff/dromu.limits.toml`,
-a copy of the locked file. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list.
+(`signoff help` is its manual). Two configurations are signed off:
+
+| configuration | kind | what it holds |
+|---|---|---|
+| `signoff/dromu.toml` | models | every row of the locked limits in `signoff/dromu.limits.toml` (a copy of the locked file) and the project's own rows, at the typical, slow_cold and fast_hot corners, with eight fixed mismatch seeds where the limits ask for them; the array is simulated from its extraction |
+| `signoff/cap_array.toml` | analog | DRC, LVS and capacitance extraction of the drawn array, and the parasitic of `top` |
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list, `signoff/pending`, which CI prints.
 
 ## Getting started
 
 On a fresh machine of the project's kind, this builds the controller for d_cosim and
-runs the whole coder on an 810 Hz tone at -10 dBm0 at the typical corner, printing
-each frame's input, code and error, and the worst error:
+the array's layout, and runs the whole coder on an 810 Hz tone at -10 dBm0 at the
+typical corner, printing each frame's input, code and error, and the worst error:
 
     bash .ci/setup && make tone
 
@@ -125,7 +142,10 @@ every configuration):
 
     bash .ci/run
 
-`make test` runs the unit tests of the measurement code alone.
+`make test` runs the unit tests of the measurement code alone. Sweeps too long for
+CI are make targets: `make drift-seeds` and `make levels-seeds` (the drift and
+levels benches on the eight mismatch seeds at tt) and `make crossings` (each block's
+shortest bench at the crossings of the ranges, see `doc/crossings.rst`).
 
 ## Layout of the repository
 
@@ -133,8 +153,9 @@ every configuration):
 |---|---|
 | `spice/` | one leaf block a file, and `dromu.spice`, the hierarchy with the controller through d_cosim |
 | `rtl/` | the controller, and the wrapper that d_cosim loads |
-| `benches/` | ngspice decks and their scripts; `harness.spice` holds the bench's supply, reference, clock and loads |
-| `tools/` | the ideal G.711 coder and the decision-level extractor |
+| `layout/` | the klayout.db script that draws the array, and the script of its picture |
+| `benches/` | ngspice decks and their scripts; `harness.spice` holds the bench's reference, clock and loads, `power_on.spice` its supply and power-on reset |
+| `tools/` | the ideal G.711 coder, the decision-level extractor, the frame reader and the settling measurement |
 | `tests/` | unit tests; `tests/cases/` own inputs, `tests/faults/` planted faults |
-| `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review table, failure notes |
+| `signoff/` | configurations, locked limits and the pending list |
+| `doc/` | design review table, failure notes, crossings, the array's picture |
