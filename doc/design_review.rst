@@ -135,8 +135,12 @@ array was extracted.
      - The bootstrapped gates reached 3.35 V above the substrate at fast_hot,
        with no check of the voltage across any device.
      - serious
-     - SWITCH_FIX
-     - Project row ``switch_terminal_v`` (fast_hot).
+     - A keeper on the pulldown guard, the plate reset after the gate, the boost
+       at 0.8 vdd and filled logic stacks bring the worst terminal voltage from
+       2.43 to 2.171 V at fast_hot. The rest is edge spikes of 20 to 50 ps, and the
+       case stays open.
+     - Project rows ``switch_terminal_v`` and ``switch_gate_bulk_off`` (fast_hot),
+       both open in ``signoff/pending``.
    * - 16
      - The bias block's trim reference is a feedback amplifier with no
        stability row. Run: 54.0 deg and 7.0 dB at fast_hot.

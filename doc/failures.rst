@@ -114,7 +114,7 @@ and ``cal_after_reset`` keep both cases.
 Trim reference loop short of margin at fast_hot
 -----------------------------------------------
 
-The first loop bench of the bias block's trim reference gave 54.0 deg and 7.0 dB
+The first loop bench of the bias block's trim reference (schematic) gave 54.0 deg and 7.0 dB
 at fast_hot (67.1 deg and 11.3 dB at tt). The zero resistor was two segments
 (42 kOhm), below 1/gm of the output pair at every corner (57 kOhm at slow_cold,
 65 kOhm at tt, 76 kOhm at fast_hot), which left a right-half-plane zero near
@@ -143,3 +143,45 @@ The first array bench took the larger of two ratio errors with ``>`` inside a
 ``let`` in the control section. ngspice read it as an output redirection, wrote a
 file named ``worst`` and printed 0.008 % instead of 0.027 %. The bench now takes
 the larger value as (a + b + |a - b|) / 2.
+
+Device voltages in the bootstrapped sampling switch
+---------------------------------------------------
+
+The switch bench was given a table of every transistor of the cell and now prints
+the worst terminal voltage and the worst gate to bulk of an off device, from a
+supply ramp through tracking, opening and hold at AGND +- 0.6 V on the 26 pF
+array (schematic, ``signoff sim`` at each corner). The first cut reached 2.43 V
+at fast_hot. These causes were found and mended in turn:
+
+- The node between the gate pulldown's two nfets floated while the switch was
+  on and leaked to about 0.9 V at 125 C, so at turn-off the guard nfet carried
+  2.43 V. A pfet keeper now holds it at vdd while the switch is on, and a wider
+  guard with a longer pulldown keep it near vdd less a threshold while the gate
+  falls.
+- At turn-on the charge of the control node went through xkick into a bottom
+  plate that had already been released, which lifted boost above vdd while the
+  gate was still at vss (2.2 V across the boost pfets). The plate reset now
+  follows the leg's enable through three inverters and a 14 fF load, so it holds
+  the plate through the kick.
+- A plate reset that started with the gate pulldown pulled 90 mV out of the
+  common node through the follower while the series switch was still on, a
+  pedestal of -0.28 mV. The reset and the compensation drive now wait on
+  MIM-loaded inverters.
+- A NAND stack node left floating at vss was kicked to -0.45 V by the next
+  channel to turn off and stayed there for microseconds, which put 2.43 V on the
+  device above it. A minimum device now ties each stack node to the far rail
+  while the lower device is off.
+- Long-channel delay inverters threw their outputs 0.6 V past the rail on a fast
+  input edge through their large gate-drain capacitance. The delays are minimum
+  inverters with a small MIM load.
+- With the boost at 0.92 vdd, a 0.6 V rest move put 2.1 V from gate to drain on
+  the series switch. The boost capacitors are now sized for about 0.8 vdd.
+- On the 26 pF array a 0.6 V rest move 20 ns after the last strobe left 0.39 to
+  0.54 mV unsettled at the opening, read as a 0.12 mV pedestal. The input leg
+  went from 4 to 10 um and the series switch from 0.7 to 1.75 um, which brings
+  the error under 7 uV.
+
+The worst terminal voltage is now 2.171 V at fast_hot, set by edge spikes of 20
+to 50 ps, and the worst gate to bulk of an off device is 1.9805 V, the supply
+plus 0.5 mV of overshoot. Both rows stay open in ``signoff/pending`` with the
+attempts that did not help.
