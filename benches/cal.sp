@@ -8,8 +8,9 @@ xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti5 
 + vdd 0 dromu_cal
 
 * SUPPLY AND RESETS
-* The first reset loads trim code 32 for the search at the reset code, the second
-* one, after that search, starts the calibration.
+* The first reset loads trim code 32 for the search at the reset code (trim_ld
+* also switches the half-LSB cell in), the second one, after that search, starts
+* the calibration.
 .param second_reset={32.25*tclk}
 vdd vdd 0 {vdd}
 vrst rst_s 0 pwl(0 {vdd} 0.1u {vdd} 0.105u 0 1u 0 1.005u {vdd} {second_reset} {vdd}
