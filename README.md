@@ -114,7 +114,10 @@ The array is 151.8 x 170.2 um (25,836 um2) with its dummy ring and buses
 The worst coder figure at tt, 0.294, is an input of 147.8 units coded one step
 low, 0.24 mV outside its code's ideal interval and within the 0.8 mV allowance. Both missed rows are project rows on the
 sampling switch's device voltages, open in `signoff/pending` with their attempts.
-The whole `.ci/run` took 75 minutes on 8 cores against the 30-minute aim.
+The whole `.ci/run` took 75 minutes on 8 cores against the 30-minute aim. At the
+crossings of the ranges (ss at 1.62 V and -40 C, ff at 1.62 V and 125 C, and both
+process corners with the passives crossed) every block keeps working and no row
+that holds at the sign-off corners misses (`doc/crossings.rst`, nominal devices).
 
 ## Sign-off
 
