@@ -1,4 +1,4 @@
-dromu cal: offset at the reset trim code, then start-up calibration and a search for the input where code7 toggles
+dromu cal: offset at the reset trim code, then start-up calibration and a search for the input where the sign decision toggles
 .include spice/dromu.spice
 .include benches/cal_core.spice
 .include benches/harness.spice
@@ -28,25 +28,26 @@ save xdut.xsample.series_off xdut.top xdut.cmp vin_s agnd code7 code6 code5 code
 let tclk = 7.8125e-6
 
 * STOPS
-* At the reset code the input moves after each of the eight tracking strobes of the
-* first frame, from the 24th falling edge; after calibration it moves after each
-* frame's code, frames starting at the 134th falling edge.
+* At the reset code the input moves after each tracking strobe of the frame from
+* the 24th falling edge. After calibration, in the two frames from the 134th, it
+* moves after R1, R3, R5 and R7 of each, so that every deciding strobe follows
+* one at the same input, as R7 follows R6 when the input is steady; the second
+* frame's code ends the run.
 let step = 1
 while step < 9
   let when = (24 + step + 0.1) * tclk
   stop when time = $&when
   let step = step + 1
 end
-let frame = 0
-while frame < 5
-  let when = (134 + 16 * (frame + 1) + 0.5) * tclk
+foreach strobe 1 3 5 7 17 19 21
+  let when = (134 + $strobe + 1.1) * tclk
   stop when time = $&when
-  let frame = frame + 1
 end
-tran 20n 1.81m 0 1u
+tran 20n 1.305m 0 1u
 
 * SEARCH AT THE RESET CODE
-* half as far as before each time, from 4.096 mV, so it spans +-8.1 mV in 8 strobes
+* half as far as before each time, from 4.096 mV, so it spans +-8.1 mV in 8 strobes;
+* each strobe decides at a new input, which is close enough for a printed figure
 let level = 0
 let move = 4.096e-3
 let step = 1
@@ -68,19 +69,20 @@ while step < 9
 end
 
 * SEARCH AFTER CALIBRATION
-* from 0.256 mV after each frame's code, so it spans +-0.5 mV in 6 frames
+* from 0.256 mV, so it spans +-0.5 mV in eight decisions; R7 of each frame is its
+* sign bit
 let move = 0.256e-3
-let frame = 0
-while frame < 5
-  let sign = v(code7)[length(v(code7)) - 1]
-  if sign > 0.8
+let step = 1
+while step < 8
+  let decision = v(xdut.cmp)[length(v(xdut.cmp)) - 1]
+  if decision > 0.8
     let level = level - move
   else
     let level = level + move
   end
   alter vlevel dc = $&level
   let move = move / 2
-  let frame = frame + 1
+  let step = step + 1
   resume
 end
 

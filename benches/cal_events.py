@@ -1,15 +1,14 @@
 """Start-up calibration after the two events that can leave the sampling
 switch's open latch set: a supply ramp with the latch tilted set (power_up),
 and a reset 0.8 us after the opening of a running frame whose input sits
-0.3 V above AGND (reset). Each is followed by a sign-toggle search."""
+0.3 V above AGND (reset). Each is followed by a sign-toggle search over one frame's tracking strobes."""
 import os
 import re
 import sys
 
-from decks import deck, header, pins, search, simulate
-from frames import CLOCK_S, READY_EDGE, ready_edge, toggle_mv, value_at
+from decks import deck, header, pins, simulate, strobe_search
+from frames import CLOCK_S, READY_EDGE, SIGN_SEARCH_CLOCKS, ready_edge, sign_toggle_mv, value_at
 
-SEARCH_FRAMES = 6
 FIRST_MOVE_V = 0.256e-3
 RAMP_S = 20e-6
 POWER_UP_RELEASE_S = 30.005e-6
@@ -57,9 +56,9 @@ else:
 
 # CALIBRATION AND SEARCH
 ready = ready_edge(READY_EDGE, release)
-stop = (ready + 16 * SEARCH_FRAMES + 1) * CLOCK_S
-stops, moves = search(ready, SEARCH_FRAMES, FIRST_MOVE_V, vdd)
-vectors = ["xdut.xsample.series_off", "xdut.xsample.opened", "xdut.top", "vin_s", "agnd", "valid", "ready"] \
+stop = (ready + SIGN_SEARCH_CLOCKS) * CLOCK_S
+stops, moves = strobe_search(ready, FIRST_MOVE_V, vdd)
+vectors = ["xdut.cmp", "xdut.xsample.series_off", "xdut.xsample.opened", "xdut.top", "vin_s", "agnd", "valid", "ready"] \
     + CODE_PINS + TRIM_PINS
 trace = simulate(case, deck(f"dromu calibration after {case.replace('_', ' ')}", header(), "dromu_cal",
                             body, stop, f"{case}.dat", vectors, stops, moves, power=power,
@@ -70,7 +69,7 @@ if value_at(trace, "v(ready)", calibrated) < vdd / 2:
     sys.exit("ready did not rise 102 clocks after the reset's release")
 trim = sum((value_at(trace, f"v({pin})", calibrated) > vdd / 2) << (5 - i) for i, pin in enumerate(TRIM_PINS))
 print(f"trim_code = {trim}")
-offset, negative, positive = toggle_mv(trace, vdd, SEARCH_FRAMES, edges=READY_EDGE, release=release)
+offset, negative, positive = sign_toggle_mv(trace, vdd, ready)
 for millivolts in sorted(negative + positive):
     print(f"input {millivolts:+.4f} mV: {'positive' if millivolts in positive else 'negative'}")
 if offset is None:

@@ -3,12 +3,11 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tools"))
 
-from frames import CLOCK_S, load, strobe_toggle_mv, toggle_mv, value_at  # noqa: E402
+from frames import CLOCK_S, READY_EDGE, load, ready_edge, sign_toggle_mv, strobe_toggle_mv, value_at  # noqa: E402
 
 RAW_FIRST_EDGE = 24       # trim_ld skips the search, frames start here
 RAW_STROBES = 8
 SECOND_RELEASE_S = 32.25 * CLOCK_S + 1.005e-6
-FRAMES = 6
 
 trace = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cal.dat"))
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -24,7 +23,7 @@ end = trace["time"][-1]
 trim = sum((value_at(trace, f"v(t{bit})", end) > vdd / 2) << bit for bit in range(6))
 print(f"trim_code = {trim}")
 
-offset, negative, positive = toggle_mv(trace, vdd, FRAMES, release=SECOND_RELEASE_S)
+offset, negative, positive = sign_toggle_mv(trace, vdd, ready_edge(READY_EDGE, SECOND_RELEASE_S))
 for millivolts in sorted(negative + positive):
     print(f"input {millivolts:+.4f} mV: {'positive' if millivolts in positive else 'negative'}")
 if offset is None:

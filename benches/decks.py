@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tools"))
 
-from frames import CLOCK_S, ROOT, load  # noqa: E402
+from frames import CLOCK_S, ROOT, SIGN_SEARCH_STROBES, load  # noqa: E402
 
 DUT = """xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti5 ti4 ti3 ti2
 + ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
@@ -39,25 +39,27 @@ def pins(trim=None):
     return "\n".join(lines)
 
 
-def search(ready_edge, frames, first_move_v, vdd):
-    """Control lines that stop after each frame's code and move the input
-    half as far as before toward the sign boundary."""
-    stops = [f"stop when time = {(ready_edge + 16 * (frame + 1) + 0.5) * CLOCK_S:.9g}"
-             for frame in range(frames - 1)]
+def strobe_search(first_edge, first_move_v, vdd):
+    """Control lines that stop after each deciding strobe of the sign search
+    (frames.SIGN_SEARCH_STROBES, counted from the rising edge after falling edge
+    first_edge) and move the input half as far as before toward the sign
+    boundary; the comparator holds each decision until the next strobe."""
+    stops = [f"stop when time = {(first_edge + strobe + 1 + 0.1) * CLOCK_S:.9g}"
+             for strobe in SIGN_SEARCH_STROBES[:-1]]
     return stops, [
         "let level = 0",
         f"let move = {first_move_v:g}",
-        "let frame = 0",
-        f"while frame < {frames - 1}",
-        "  let sign = v(code7)[length(v(code7)) - 1]",
-        f"  if sign > {vdd / 2:g}",
+        "let step = 1",
+        f"while step < {len(SIGN_SEARCH_STROBES)}",
+        "  let decision = v(xdut.cmp)[length(v(xdut.cmp)) - 1]",
+        f"  if decision > {vdd / 2:g}",
         "    let level = level - move",
         "  else",
         "    let level = level + move",
         "  end",
         "  alter vlevel dc = $&level",
         "  let move = move / 2",
-        "  let frame = frame + 1",
+        "  let step = step + 1",
         "  resume",
         "end",
     ]

@@ -1,18 +1,17 @@
 """Offset drift: the trim found by the start-up calibration at 25 C, loaded
 through trim_ld and held at the corner's temperature, then a search for the
-input where code7 toggles."""
+input where the sign decision toggles over one frame's tracking strobes,
+checked against the frame's sign bit."""
 import os
 import sys
 
-from decks import deck, header, pins, search, simulate
-from frames import CLOCK_S, READY_EDGE, toggle_mv, value_at
+from decks import deck, header, pins, simulate, strobe_search
+from frames import CLOCK_S, READY_EDGE, SIGN_SEARCH_CLOCKS, sign_toggle_mv, value_at
 
 LOADED_READY_EDGE = 24     # trim_ld skips the search
-SEARCH_FRAMES = 6
-FIRST_MOVE_V = 2.048e-3    # range +-4.1 mV, 0.13 mV bracket
+FIRST_MOVE_V = 2.048e-3    # range +-4.1 mV, 0.016 mV bracket
 CAL_TEMP = 25
 TRIM_PINS = ["t5", "t4", "t3", "t2", "t1", "t0"]
-CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
 
 vdd = float(os.environ["SIGNOFF_VDD"])
 
@@ -28,12 +27,12 @@ print(f"trim_code = {trim}")
 
 # TRIM HELD AT THE CORNER'S TEMPERATURE
 body = pins(trim) + "\nvlevel level 0 dc 0\nbsig vin_s 0 v=v(agnd)+v(level)\n"
-stop = (LOADED_READY_EDGE + 16 * SEARCH_FRAMES + 1) * CLOCK_S
-stops, moves = search(LOADED_READY_EDGE, SEARCH_FRAMES, FIRST_MOVE_V, vdd)
+stop = (LOADED_READY_EDGE + SIGN_SEARCH_CLOCKS) * CLOCK_S
+stops, moves = strobe_search(LOADED_READY_EDGE, FIRST_MOVE_V, vdd)
 trace = simulate("held", deck(f"dromu drift: trim held at {os.environ['SIGNOFF_TEMP']} C", header(),
                               "dromu_cal", body, stop, "held.dat",
-                              ["xdut.xsample.series_off", "xdut.top", "vin_s", "agnd", "valid", "ready"] + CODE_PINS, stops, moves))
-offset, _, _ = toggle_mv(trace, vdd, SEARCH_FRAMES, edges=LOADED_READY_EDGE)
+                              ["xdut.cmp", "xdut.top", "vin_s", "agnd", "valid", "ready", "code7"], stops, moves))
+offset, _, _ = sign_toggle_mv(trace, vdd, LOADED_READY_EDGE)
 if offset is None:
     sys.exit("the sign bit did not toggle within the search range")
 print(f"offset_mv = {offset:.4f}")

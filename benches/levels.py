@@ -1,4 +1,5 @@
-"""Decision levels: the calibrated offset from a sign-toggle search, then the DAC
+"""Decision levels: the calibrated offset from a sign-toggle search over one
+frame's tracking strobes, then the DAC
 output on top at every forced code of every segment and polarity, both on
 transistors, then the extractor in tools/levels.py."""
 import os
@@ -6,28 +7,26 @@ import re
 import subprocess
 import sys
 
-from decks import deck, header, pins, search, simulate
-from frames import CLOCK_S, READY_EDGE, ROOT, g711, toggle_mv, value_at
+from decks import deck, header, pins, simulate, strobe_search
+from frames import CLOCK_S, READY_EDGE, ROOT, SIGN_SEARCH_CLOCKS, g711, sign_toggle_mv, value_at
 from levels_deck import SLOTS, frame_codes, slot_end, sources
 
-SEARCH_FRAMES = 6
 FIRST_MOVE_V = 0.256e-3
 LOADED_READY_EDGE = 24
 SETTLE_MARGIN_S = 50e-9
 FORCED_FRAMES = 16
-CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
 
 run_dir = os.environ["SIGNOFF_DIR"]
 vdd = float(os.environ["SIGNOFF_VDD"])
 
 # CALIBRATED OFFSET
 body = pins() + "\nvlevel level 0 dc 0\nbsig vin_s 0 v=v(agnd)+v(level)\n"
-stop = (READY_EDGE + 16 * SEARCH_FRAMES + 1) * CLOCK_S
-stops, moves = search(READY_EDGE, SEARCH_FRAMES, FIRST_MOVE_V, vdd)
+stop = (READY_EDGE + SIGN_SEARCH_CLOCKS) * CLOCK_S
+stops, moves = strobe_search(READY_EDGE, FIRST_MOVE_V, vdd)
 trace = simulate("offset", deck("dromu levels: calibration and sign-toggle search", header(), "dromu_cal",
-                                body, stop, "offset.dat", ["xdut.xsample.series_off", "xdut.top", "vin_s", "agnd", "valid", "ready"] + CODE_PINS,
+                                body, stop, "offset.dat", ["xdut.cmp", "xdut.top", "vin_s", "agnd", "valid", "ready", "code7"],
                                 stops, moves))
-offset_mv, _, _ = toggle_mv(trace, vdd, SEARCH_FRAMES)
+offset_mv, _, _ = sign_toggle_mv(trace, vdd, READY_EDGE)
 if offset_mv is None:
     sys.exit("the sign bit did not toggle within the search range")
 print(f"offset_mv = {offset_mv:.4f}")

@@ -61,6 +61,19 @@ the input by halving steps from the deck's control section, so it needs 8 frames
 where a ramp needed 16; and the comparator's 64 trim units became one instance a
 bit, with the kit's ``mult`` scaling their mismatch as for averaged units.
 
+With the 26 pF array and the revised sampling switch the whole CI still took
+70 minutes. Profiling a cal run at tt showed 124 accepted and 41 rejected time
+points a clock, five in six of them within 120 ns of a clock edge, and three
+quarters of the time in device evaluation. A trtol of 20 halved the points but
+wrecked the comparator's decisions (trim codes of 0 and 63, an offset at the
+reset code of -7.8 mV), so it was dropped. The searches after calibration now
+decide at the strobes of two frames instead of at six frames' sign bits: each
+deciding strobe (R1, R3, R5 and R7) follows one at the same input, and both
+frames' ``code7`` must agree with R7. On two seeds at each corner this gave the
+same trim codes and offsets within 0.042 mV of the six-frame search, in 167 clocks
+a cal run instead of 232. Device bypass took another quarter off, with the same
+trim codes and offsets within 0.012 mV.
+
 Input read at the pin instead of the source
 -------------------------------------------
 

@@ -262,3 +262,86 @@ def test_strobe_toggle_truncated_record_fails():
     cut = len(trace["time"]) // 2
     with pytest.raises(SystemExit):
         frames.strobe_toggle_mv({name: values[:cut] for name, values in trace.items()}, VDD, FIRST_EDGE, 8)
+
+
+# SIGN DECISIONS OVER TWO FRAMES, CHECKED AGAINST THEIR SIGN BITS
+
+def two_frames(offset_mv, first_move_mv=0.256, pairs=True, flip_sign_of=None):
+    """Two frames of the sign search: the input set before R0, R2, R4 and R6 of
+    each (before every strobe when pairs is False), each decision held from 1 us
+    after its strobe until the next, and each frame's code7 at F15 equal to the
+    decision at its R7 unless flip_sign_of names the frame."""
+    end = (FIRST_EDGE + 34) * frames.CLOCK_S
+    time = np.arange(0.0, end, STEP_S)
+    vin = np.full_like(time, AGND)
+    decision = np.zeros_like(time)
+    code7 = np.zeros_like(time)
+    valid = np.zeros_like(time)
+    level, move = 0.0, first_move_mv
+    for index in range(24):
+        strobe = (FIRST_EDGE + index + 0.5) * frames.CLOCK_S
+        vin[time >= strobe - 0.4 * frames.CLOCK_S] = AGND + level / 1e3
+        positive = level > offset_mv
+        decision[time >= strobe + 1e-6] = VDD if positive else 0.0
+        if index in frames.SIGN_SEARCH_STROBES or not pairs:
+            level += -move if positive else move
+            move /= 2
+        if index % 16 == 7:
+            out = time >= (FIRST_EDGE + index - 7 + 16) * frames.CLOCK_S
+            sign = positive != (flip_sign_of == index // 16)
+            code7[out] = VDD if sign else 0.0
+            valid[out] = VDD
+    return {"time": time, "v(agnd)": np.full_like(time, AGND), "v(vin_s)": vin,
+            frames.TOP_NODE: vin.copy(), frames.DECISION_NODE: decision,
+            "v(code7)": code7, "v(valid)": valid}
+
+
+@pytest.mark.parametrize("offset_mv", [-0.41, -0.003, 0.12, 0.37])
+def test_sign_toggle_finds_a_known_offset(offset_mv):
+    found, negative, positive = frames.sign_toggle_mv(two_frames(offset_mv), VDD, FIRST_EDGE)
+    assert found == pytest.approx(offset_mv, abs=0.0025)
+    assert len(negative) + len(positive) == len(frames.SIGN_SEARCH_STROBES)
+
+
+@pytest.mark.parametrize("frame", [0, 1])
+def test_sign_bit_that_disagrees_with_r7_fails(frame):
+    with pytest.raises(SystemExit):
+        frames.sign_toggle_mv(two_frames(0.12, flip_sign_of=frame), VDD, FIRST_EDGE)
+
+
+def test_deciding_strobe_after_a_move_fails():
+    with pytest.raises(SystemExit):
+        frames.sign_toggle_mv(two_frames(0.12, pairs=False), VDD, FIRST_EDGE)
+
+
+def test_sign_toggle_without_the_frame_code_fails():
+    trace = two_frames(0.12)
+    del trace["v(code7)"]
+    with pytest.raises(SystemExit):
+        frames.sign_toggle_mv(trace, VDD, FIRST_EDGE)
+
+
+def test_sign_toggle_with_valid_low_fails():
+    trace = two_frames(0.12)
+    trace["v(valid)"][:] = 0.0
+    with pytest.raises(SystemExit):
+        frames.sign_toggle_mv(trace, VDD, FIRST_EDGE)
+
+
+def test_sign_toggle_ending_before_the_second_code_fails():
+    trace = two_frames(0.12)
+    keep = trace["time"] < (FIRST_EDGE + 28) * frames.CLOCK_S
+    with pytest.raises(SystemExit):
+        frames.sign_toggle_mv({name: values[keep] for name, values in trace.items()}, VDD, FIRST_EDGE)
+
+
+def test_sign_toggle_outside_the_range_is_none():
+    found, _, _ = frames.sign_toggle_mv(two_frames(0.6), VDD, FIRST_EDGE)
+    assert found is None
+
+
+def test_sign_toggle_swapped_decision_is_caught():
+    trace = two_frames(0.2)
+    trace[frames.DECISION_NODE] = VDD - trace[frames.DECISION_NODE]
+    with pytest.raises(SystemExit):
+        frames.sign_toggle_mv(trace, VDD, FIRST_EDGE)

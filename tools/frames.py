@@ -116,14 +116,15 @@ DECISION_NODE = "v(xdut.cmp)"
 DECISION_DELAY_S = 2e-6
 
 
-def strobe_toggle_mv(trace, vdd, first_edge, count):
+def strobe_toggle_mv(trace, vdd, first_edge, count, strobes=None):
     """Input where the comparator's tracking decisions toggle, over count strobes
-    from the rising edge after falling edge first_edge; each decision is read from
-    the comparator's held output 2 us after its strobe."""
+    from the rising edge after falling edge first_edge (or over the strobes listed,
+    counted from there); each decision is read from the comparator's held output
+    2 us after its strobe."""
     if DECISION_NODE not in trace:
         sys.exit(f"the run saved no {DECISION_NODE}")
     negative, positive = [], []
-    for strobe_index in range(count):
+    for strobe_index in (range(count) if strobes is None else strobes):
         strobe = (first_edge + strobe_index + 0.5) * CLOCK_S
         if strobe + DECISION_DELAY_S > trace["time"][-1]:
             sys.exit(f"strobe {strobe_index} is decided after the simulation ends")
@@ -134,6 +135,51 @@ def strobe_toggle_mv(trace, vdd, first_edge, count):
             sys.exit(f"strobe {strobe_index}: the decision is {decision:.3f} V, neither low nor high")
         (positive if decision > vdd / 2 else negative).append(millivolts)
     return midpoint(negative, positive)
+
+
+# The sign search decides at R1, R3, R5 and R7 of two frames, each after a strobe
+# at the same input, as R7 follows R6 when a frame's input is steady; the input
+# moves after each of these strobes but the last.
+SIGN_SEARCH_STROBES = [1, 3, 5, 7, 17, 19, 21, 23]
+SIGN_SEARCH_CLOCKS = 33      # from the first frame's start to just after the second's code
+SAME_INPUT_V = 1e-6
+
+
+def frame_sign(trace, vdd, frame_edge):
+    """code7 of the frame that starts at falling edge frame_edge, read at F15,
+    checked against the comparator's decision at R7, which is the sign bit."""
+    out = (frame_edge + 16 + 0.5) * CLOCK_S
+    if out > trace["time"][-1]:
+        sys.exit("the frame's code comes out after the simulation ends")
+    if "v(valid)" not in trace or "v(code7)" not in trace:
+        sys.exit("the run saved no v(valid) or v(code7), so the sign bit cannot be checked")
+    if value_at(trace, "v(valid)", out) < vdd / 2:
+        sys.exit("valid is low when the frame's code should be out")
+    sign = value_at(trace, "v(code7)", out)
+    if vdd * 0.2 < sign < vdd * 0.8:
+        sys.exit(f"code7 is {sign:.3f} V, neither low nor high")
+    decision = value_at(trace, DECISION_NODE, (frame_edge + 7 + 0.5) * CLOCK_S + DECISION_DELAY_S)
+    if (sign > vdd / 2) != (decision > vdd / 2):
+        sys.exit(f"code7 is {sign:.3f} V but the decision at R7 was {decision:.3f} V")
+    return sign > vdd / 2
+
+
+def sign_toggle_mv(trace, vdd, start_edge):
+    """Input where the sign decisions toggle, over the strobes of SIGN_SEARCH_STROBES
+    in the two frames from falling edge start_edge; each deciding strobe must follow
+    one at the same input, and both frames' code7 must agree with R7."""
+    def level(when):
+        return value_at(trace, "v(vin_s)", when) - value_at(trace, "v(agnd)", when)
+
+    for index in SIGN_SEARCH_STROBES:
+        before, deciding = ((start_edge + index + offset + 0.5) * CLOCK_S for offset in (-1, 0))
+        moved = level(deciding) - level(before)
+        if abs(moved) > SAME_INPUT_V:
+            sys.exit(f"strobe {index}: the input moved {moved * 1e3:+.4f} mV since the strobe before it")
+    found = strobe_toggle_mv(trace, vdd, start_edge, 0, SIGN_SEARCH_STROBES)
+    for frame_edge in (start_edge, start_edge + 16):
+        frame_sign(trace, vdd, frame_edge)
+    return found
 
 
 def worst_miss(trace, vdd, count):
