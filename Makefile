@@ -3,9 +3,9 @@ COSIM   := build/cosim/dromu_cosim.so
 RTL     := rtl/dromu_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cosim spice layout test signoff tone drift-seeds levels-seeds crossings clean
+.PHONY: all cosim spice layout model test signoff tone rtl-bench reset-x drift-seeds levels-seeds crossings clean
 
-all: cosim spice layout
+all: cosim spice layout model
 
 # CONTROLLER FOR D_COSIM
 $(COSIM): rtl/dromu_cosim.v $(RTL)
@@ -30,6 +30,34 @@ build/layout/cap_array.gds: layout/cap_array.py
 	$(LAYOUT_PYTHON) layout/cap_array.py $@
 
 layout: build/layout/cap_array.gds
+
+# REAL-NUMBER MODEL AND LOGIC BENCHES IN ICARUS
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+MODEL    := model/dromu_model.sv model/dromu_params.sv $(RTL)
+PARAMS   := model/nominal.params
+
+build/model/%.vvp: model/%.sv $(MODEL)
+	mkdir -p build/model
+	$(IVERILOG) -o $@ $< $(MODEL)
+
+tb/g711_table.svh: tb/g711_table.py tools/g711.py
+	python3 tb/g711_table.py $@
+
+build/tb/rtl_bench.vvp: tb/rtl_bench.sv tb/g711_table.svh $(MODEL)
+	mkdir -p build/tb
+	$(IVERILOG) -I tb -o $@ $< $(MODEL)
+
+build/tb/reset_x.vvp: tb/reset_x.sv $(MODEL)
+	mkdir -p build/tb
+	$(IVERILOG) -o $@ $< $(MODEL)
+
+model: build/model/tone_tb.vvp build/model/levels_tb.vvp build/tb/rtl_bench.vvp build/tb/reset_x.vvp
+
+rtl-bench: build/tb/rtl_bench.vvp
+	vvp -n $< +params=$(PARAMS)
+
+reset-x: build/tb/reset_x.vvp
+	vvp -n $< +params=$(PARAMS)
 
 VENV := $(CURDIR)/build/venv/bin
 export PATH := $(if $(wildcard $(VENV)),$(VENV):,)$(PATH)

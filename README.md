@@ -69,7 +69,8 @@ the MSB, each kept by the majority of 13 decisions, then the half-LSB cell.
 
 ## Results
 
-Every figure below comes from ngspice with the controller through d_cosim. The
+Every figure below, except the two rows that name the model, comes from ngspice
+with the controller through d_cosim. The
 capacitor array is simulated from its extraction (Magic, capacitance only); every
 other block is hand-written SPICE with junction areas and estimated wire loads.
 Unless a row says otherwise, a figure is the worst over the typical, slow_cold
@@ -108,7 +109,9 @@ whose `signoff run signoff/dromu.toml` ended SIGNOFF OPEN and
 | worst terminal voltage in the sampling switch at fast_hot | 1.98 V | 2.171 V, missed | switch bench; edge spikes of 20 to 50 ps |
 | worst gate to bulk of an off device at fast_hot | 1.98 V | 1.9805 V, missed | switch bench |
 | parasitic of `top` in the drawn array | 120 fF | 38.3 fF | `signoff/cap_array.toml`, every corner |
-| gain tracking, model rows, logic rows | | not built | listed in `signoff/pending` |
+| controller's testbench around the model, codes outside their allowance | 0 | 0 of 1866 | `make rtl-bench`, model with `model/nominal.params` in Icarus |
+| controller outputs unknown after reset | 0 | 0 | `make reset-x`, the same |
+| gain tracking, model rows, the flow's rows | | not built | listed in `signoff/pending` |
 
 The array is 151.8 x 170.2 um (25,836 um2) with its dummy ring and buses
 (`doc/cap_array.png`). Its worst binary ratio error on the extraction is 0.03 %.
@@ -151,7 +154,9 @@ every configuration):
 
     bash .ci/run
 
-`make test` runs the unit tests of the measurement code alone. Sweeps too long for
+`make test` runs the unit tests of the measurement code and the model alone.
+`make rtl-bench` and `make reset-x` run the controller's own testbenches in
+Icarus around the real-number model (`doc/model.rst`). Sweeps too long for
 CI are make targets: `make drift-seeds` and `make levels-seeds` (the drift and
 levels benches on the eight mismatch seeds at tt) and `make crossings` (each block's
 shortest bench at the crossings of the ranges, see `doc/crossings.rst`).
@@ -162,6 +167,8 @@ shortest bench at the crossings of the ranges, see `doc/crossings.rst`).
 |---|---|
 | `spice/` | one leaf block a file, and `dromu.spice`, the hierarchy with the controller through d_cosim |
 | `rtl/` | the controller, and the wrapper that d_cosim loads |
+| `model/` | the real-number model around the controller, its tone and levels testbenches, and the nominal parameter file |
+| `tb/` | the controller's self-checking testbench, its ideal-coder table and the reset test |
 | `layout/` | the klayout.db script that draws the array, and the script of its picture |
 | `benches/` | ngspice decks and their scripts; `harness.spice` holds the bench's reference, clock and loads, `power_on.spice` its supply and power-on reset |
 | `tools/` | the ideal G.711 coder, the decision-level extractor, the frame reader and the settling measurement |
