@@ -218,7 +218,7 @@ module rtl_bench;
   // SEQUENCE
   real    boundary;
   real    allowance;
-  integer found;
+  integer loaded_trim;
 
   initial begin
     wait (dut.p.loaded);
@@ -281,14 +281,14 @@ module rtl_bench;
     skip = 1;
 
     // loaded trim: no calibration, ready at 24 clocks
-    found = 45;
-    dut.p.offset = -(dut.p.trim_step * (found - 32) + dut.p.half_lsb);
+    loaded_trim = 45;
+    dut.p.offset = -(dut.p.trim_step * (loaded_trim - 32) + dut.p.half_lsb);
     trim_ld = 1'b1;
-    trim_in = found;
+    trim_in = loaded_trim;
     expected_ready = LOADED_READY_EDGE;
     #(CLOCK_NS * 3.3) reset_pulse(1000.0);
     wait_ready("trim 45 loaded");
-    if (trim !== 6'(found)) fail($sformatf("loaded trim %0d reads back as %0d", found, trim));
+    if (trim !== 6'(loaded_trim)) fail($sformatf("loaded trim %0d reads back as %0d", loaded_trim, trim));
     sine(-10.0, 810.0, 200);
 
     if (dut.conflicts != 0) fail($sformatf("%0d strobes found a plate, the tap bus or the legs driven twice", dut.conflicts));
