@@ -3,7 +3,7 @@ COSIM   := build/cosim/dromu_cosim.so
 RTL     := rtl/dromu_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cosim spice layout test signoff tone drift-seeds levels-seeds crossings clean
+.PHONY: all cosim spice layout test signoff tone flow drift-seeds levels-seeds crossings clean
 
 all: cosim spice layout
 
@@ -45,6 +45,13 @@ signoff: all
 tone: all
 	signoff sim signoff/dromu.toml tone --corner tt
 	@cat build/signoff/dromu.sim.tone/spec/tone/tt/post.log
+
+# CONTROLLER THROUGH THE STOCK FLOW
+# Runs OpenROAD-flow-scripts on one core in build/flow, prints its figures and
+# draws the routed controller for the documentation.
+flow:
+	bash flow/run.sh build/flow
+	$(LAYOUT_PYTHON) flow/picture.py build/flow/results/sky130hd/dromu_ctrl/base/6_final.gds doc/dromu_ctrl.png
 
 clean:
 	rm -rf build

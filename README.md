@@ -162,9 +162,10 @@ shortest bench at the crossings of the ranges, see `doc/crossings.rst`).
 |---|---|
 | `spice/` | one leaf block a file, and `dromu.spice`, the hierarchy with the controller through d_cosim |
 | `rtl/` | the controller, and the wrapper that d_cosim loads |
+| `flow/` | the controller's configuration, constraints and scripts for OpenROAD-flow-scripts (`make flow`, see `doc/flow.rst`) |
 | `layout/` | the klayout.db script that draws the array, and the script of its picture |
 | `benches/` | ngspice decks and their scripts; `harness.spice` holds the bench's reference, clock and loads, `power_on.spice` its supply and power-on reset |
-| `tools/` | the ideal G.711 coder, the decision-level extractor, the frame reader and the settling measurement |
+| `tools/` | the ideal G.711 coder, the decision-level extractor, the frame reader, the settling measurement and the reader of the flow's figures |
 | `tests/` | unit tests; `tests/cases/` own inputs, `tests/faults/` planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | design review table, failure notes, crossings, the array's picture |
