@@ -108,7 +108,8 @@ whose `signoff run signoff/dromu.toml` ended SIGNOFF OPEN and
 | worst terminal voltage in the sampling switch at fast_hot | 1.98 V | 2.171 V, missed | switch bench; edge spikes of 20 to 50 ps |
 | worst gate to bulk of an off device at fast_hot | 1.98 V | 1.9805 V, missed | switch bench |
 | parasitic of `top` in the drawn array | 120 fF | 38.3 fF | `signoff/cap_array.toml`, every corner |
-| gain tracking, model rows, logic rows | | not built | listed in `signoff/pending` |
+| gain tracking, model rows, the controller's bench and reset test | | not built | listed in `signoff/pending` |
+| the controller through the stock flow | 0 violations, slack at least 0 | met, 6.1 ns setup and 0.12 ns hold at worst | `make flow` of 2026-12-21 on commit f7d54fe, routed layout, not part of the CI run above (`doc/flow.rst`) |
 
 The array is 151.8 x 170.2 um (25,836 um2) with its dummy ring and buses
 (`doc/cap_array.png`). Its worst binary ratio error on the extraction is 0.03 %.
