@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Usage: flow/run.sh [WORK]   (default $SIGNOFF_DIR, else build/flow)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
