@@ -111,7 +111,8 @@ whose `signoff run signoff/dromu.toml` ended SIGNOFF OPEN and
 | parasitic of `top` in the drawn array | 120 fF | 38.3 fF | `signoff/cap_array.toml`, every corner |
 | controller's testbench around the model, codes outside their allowance | 0 | 0 of 1866 | `make rtl-bench`, model with `model/nominal.params` in Icarus |
 | controller outputs unknown after reset | 0 | 0 | `make reset-x`, the same |
-| gain tracking, model rows, the flow's rows | | not built | listed in `signoff/pending` |
+| gain tracking, model rows | | not built | listed in `signoff/pending` |
+| the controller through the stock flow | 0 violations, slack at least 0 | met, 6.1 ns setup and 0.12 ns hold at worst | `make flow` of 2026-12-21 on commit f7d54fe, routed layout, not part of the CI run above (`doc/flow.rst`) |
 
 The array is 151.8 x 170.2 um (25,836 um2) with its dummy ring and buses
 (`doc/cap_array.png`). Its worst binary ratio error on the extraction is 0.03 %.
@@ -169,9 +170,10 @@ shortest bench at the crossings of the ranges, see `doc/crossings.rst`).
 | `rtl/` | the controller, and the wrapper that d_cosim loads |
 | `model/` | the real-number model around the controller, its tone and levels testbenches, and the nominal parameter file |
 | `tb/` | the controller's self-checking testbench, its ideal-coder table and the reset test |
+| `flow/` | the controller's configuration, constraints and scripts for OpenROAD-flow-scripts (`make flow`, see `doc/flow.rst`) |
 | `layout/` | the klayout.db script that draws the array, and the script of its picture |
 | `benches/` | ngspice decks and their scripts; `harness.spice` holds the bench's reference, clock and loads, `power_on.spice` its supply and power-on reset |
-| `tools/` | the ideal G.711 coder, the decision-level extractor, the frame reader and the settling measurement |
+| `tools/` | the ideal G.711 coder, the decision-level extractor, the frame reader, the settling measurement and the reader of the flow's figures |
 | `tests/` | unit tests; `tests/cases/` own inputs, `tests/faults/` planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | design review table, failure notes, crossings, the array's picture |
