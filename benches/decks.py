@@ -1,5 +1,6 @@
 """Decks that a command bench writes and runs itself: the kit and the cells
 from signoff, the hierarchy and the bench's harness from the project."""
+import atexit
 import os
 import re
 import subprocess
@@ -93,14 +94,30 @@ def deck(title, head, top, body, stop_s, data, vectors, before=(), after=(), pow
     ]) + "\n"
 
 
-def simulate(name, text):
+def start(name, text):
+    """Starts ngspice on a deck in the background; finish() waits for it."""
     run_dir = os.environ["SIGNOFF_DIR"]
     path = os.path.join(run_dir, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=run_dir, capture_output=True, text=True)
-    with open(os.path.join(run_dir, name + ".log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^error", result.stdout + result.stderr, re.M | re.I):
+    log = open(os.path.join(run_dir, name + ".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", path], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+    # a bench that stops on an error must not leave this run behind
+    atexit.register(process.kill)
+    return name, process, log
+
+
+def finish(started):
+    name, process, log = started
+    process.wait()
+    log.close()
+    run_dir = os.environ["SIGNOFF_DIR"]
+    with open(os.path.join(run_dir, name + ".log")) as handle:
+        text = handle.read()
+    if process.returncode != 0 or re.search(r"^error", text, re.M | re.I):
         sys.exit(f"{name}: ngspice failed, see {name}.log")
     return load(os.path.join(run_dir, name + ".dat"))
+
+
+def simulate(name, text):
+    return finish(start(name, text))
