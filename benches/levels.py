@@ -1,15 +1,20 @@
 """Decision levels: the calibrated offset from a sign-toggle search over one
 frame's tracking strobes, then the DAC
 output on top at every forced code of every segment and polarity, both on
-transistors, then the extractor in tools/levels.py."""
+transistors, then the extractor in tools/levels.py. Last, the real-number
+model with parameters from block runs at the corner steps the same codes, and
+its levels are compared with the transistors' one by one."""
 import os
 import re
 import subprocess
 import sys
 
+import model_params
 from decks import deck, header, pins, simulate, strobe_search
 from frames import CLOCK_S, READY_EDGE, ROOT, SIGN_SEARCH_CLOCKS, g711, sign_toggle_mv, value_at
 from levels_deck import SLOTS, frame_codes, slot_end, sources
+
+import levels
 
 FIRST_MOVE_V = 0.256e-3
 LOADED_READY_EDGE = 24
@@ -61,4 +66,30 @@ result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "levels.py"
                         capture_output=True, text=True)
 sys.stdout.write(result.stdout)
 sys.stderr.write(result.stderr)
-sys.exit(result.returncode)
+if result.returncode != 0:
+    sys.exit(result.returncode)
+
+# MODEL LEVELS
+params_path = os.path.join(run_dir, "model.params")
+model_params.extract(params_path)
+bench = os.path.join(run_dir, "levels_tb.vvp")
+model_record = os.path.join(run_dir, "model_levels.txt")
+for name, command in [
+    ("levels_compile", ["iverilog", "-g2012", "-o", bench, "model/levels_tb.sv", "model/dromu_model.sv", "rtl/dromu_ctrl.sv"]),
+    ("levels_model", ["vvp", bench, f"+params={params_path}", f"+out={model_record}"]),
+]:
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        sys.exit(f"{name} took over 600 s")
+    output = done.stdout + done.stderr
+    with open(os.path.join(run_dir, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if done.returncode != 0 or re.search(r"\b(error|fatal)\b", output, re.I):
+        sys.exit(f"{name} failed, see {name}.log")
+try:
+    differences = levels.compare(levels.read_record(model_record), levels.read_record(record_path))
+except levels.RecordError as error:
+    sys.exit(f"model levels: {error}")
+print(f"model_high_diff_step = {differences['high_diff_step']:.4f}")
+print(f"model_low_diff_mv = {differences['low_diff_mv']:.4f}")

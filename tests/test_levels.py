@@ -151,3 +151,58 @@ def test_named_segments_only(tmp_path):
     assert set(figures(done.stdout)) == {"high_error_step", "fs_gain_db", "gain"}
     del record[("-", 5, 7)]
     assert run(write(tmp_path, record), "--segments", "4,5,6,7").returncode != 0
+
+
+# MODEL AGAINST TRANSISTORS
+
+def test_identical_records_agree():
+    found = levels.compare(ideal(), ideal())
+    assert found == {"high_diff_step": 0, "low_diff_mv": 0}
+
+
+def test_known_differences():
+    model = ideal()
+    plant(model, "-", 6, 2, 0.3 * 128)
+    plant(model, "+", 1, 9, -g711.mv_to_units(0.12))
+    found = levels.compare(model, ideal())
+    assert found["high_diff_step"] == pytest.approx(0.3, abs=1e-9)
+    assert found["low_diff_mv"] == pytest.approx(0.12, abs=1e-9)
+
+
+def test_difference_is_in_the_segment_s_own_step():
+    # 64 units is one step of segment 5 but half a step of segment 6.
+    model = ideal()
+    plant(model, "+", 6, 4, 64)
+    assert levels.compare(model, ideal())["high_diff_step"] == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.45), (0.45, 0.2)])
+def test_worst_difference_in_both_orders(first, second):
+    model = ideal()
+    plant(model, "+", 4, 3, first * 32)
+    plant(model, "-", 7, 12, -second * 256)
+    plant(model, "+", 0, 5, g711.mv_to_units(first))
+    plant(model, "-", 3, 1, g711.mv_to_units(second))
+    for one, other in ((model, ideal()), (ideal(), model)):
+        found = levels.compare(one, other)
+        assert found["high_diff_step"] == pytest.approx(0.45, abs=1e-9)
+        assert found["low_diff_mv"] == pytest.approx(0.45, abs=1e-9)
+
+
+@pytest.mark.parametrize("side", [0, 1])
+@pytest.mark.parametrize("key", [("+", 0, 1), ("-", 5, 7), ("+", 7, 15)])
+def test_level_missing_from_either_record_fails(side, key):
+    records = [ideal(), ideal()]
+    del records[side][key]
+    with pytest.raises(levels.RecordError, match="missing"):
+        levels.compare(*records)
+
+
+def test_compare_from_the_command_line(tmp_path):
+    model = ideal()
+    plant(model, "-", 5, 3, 0.25 * 64)
+    path = write(tmp_path, model)
+    done = run(path, "--against", CASES / "ideal_staircase.txt")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == pytest.approx({"high_diff_step": 0.25, "low_diff_mv": 0}, abs=1e-6)
+    assert run(path, "--against", CASES / "truncated.txt").returncode != 0

@@ -107,13 +107,33 @@ def extract(record, segments=range(SEGMENTS)):
     return figures
 
 
+def compare(first, second):
+    """Worst |first - second| over every decision level: in steps of the
+    level's segment over segments 4 to 7, and in mV over segments 0 to 3."""
+    wanted = [(polarity, segment, step) for polarity in POLARITIES for segment, step in codes()]
+    for name, record in (("first", first), ("second", second)):
+        missing = [key for key in wanted if key not in record]
+        if missing:
+            shown = ", ".join(" ".join(map(str, key)) for key in missing[:4])
+            raise RecordError(f"{len(missing)} levels missing from the {name} record, first {shown}")
+    high = max(abs(mv_to_units(first[key] - second[key])) / step_units(key[1]) for key in wanted if key[1] >= 4)
+    low = max(abs(first[key] - second[key]) for key in wanted if key[1] < 4)
+    return {"high_diff_step": high, "low_diff_mv": low}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Decision-level figures of a mu-law coder record.")
     parser.add_argument("record", help="lines of 'polarity segment step level_mv'")
     parser.add_argument("--segments", type=lambda text: [int(word) for word in text.split(",")],
                         default=list(range(SEGMENTS)), help="comma-separated segments to take (default: all)")
+    parser.add_argument("--against", help="a second record: print the worst differences from it instead")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.against:
+            figures = compare(read_record(arguments.record), read_record(arguments.against))
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
         figures = extract(read_record(arguments.record), arguments.segments)
     except RecordError as error:
         print(f"levels: {error}", file=sys.stderr)

@@ -1,0 +1,70 @@
+"""The real-number model on an 810 Hz tone from +3 to -40 dBm0, with its
+parameters from block runs at the corner: gain tracking and SNDR."""
+import os
+import re
+import subprocess
+import sys
+
+import model_params
+from frames import ROOT
+
+import gain
+
+LEVELS_DBM0 = [3, 0, -5, -10, -15, -20, -25, -30, -35, -40]
+FREQUENCY_HZ = 810
+FRAMES = 2000
+SEED = 1
+RUN_LIMIT_S = 600
+
+run_dir = os.environ["SIGNOFF_DIR"]
+
+
+def run(name, command):
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        sys.exit(f"model: {name} took over {RUN_LIMIT_S} s")
+    output = result.stdout + result.stderr
+    with open(os.path.join(run_dir, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0 or re.search(r"\b(error|fatal)\b", output, re.I):
+        sys.exit(f"model: {name} failed, see {name}.log")
+
+
+# PARAMETERS
+params_path = os.path.join(run_dir, "model.params")
+params = model_params.extract(params_path)
+print(f"c_top_ff = {params['c_top'] * 1e15:.3f}")
+print(f"offset_mv = {params['offset'] * 1e3:.4f}")
+print(f"trim_step_mv = {params['trim_step'] * 1e3:.4f}")
+print(f"half_lsb_mv = {params['half_lsb'] * 1e3:.4f}")
+print(f"noise_uv = {params['noise'] * 1e6:.2f}")
+print(f"pedestal_uv = {params['pedestal'] * 1e6:.2f}")
+
+# TONE SWEEP
+bench = os.path.join(run_dir, "tone_tb.vvp")
+run("tone_compile", ["iverilog", "-g2012", "-o", bench, "model/tone_tb.sv", "model/dromu_model.sv", "rtl/dromu_ctrl.sv"])
+results = {}
+for index, level in enumerate(LEVELS_DBM0):
+    record = os.path.join(run_dir, f"tone_{index}.txt")
+    run(f"tone_{index}", ["vvp", bench, f"+params={params_path}", f"+level_dbm0={level}",
+                          f"+freq_hz={FREQUENCY_HZ}", f"+frames={FRAMES}", f"+seed={SEED + index}", f"+out={record}"])
+    try:
+        units, characters = gain.read_record(record, FRAMES)
+        results[float(level)] = gain.measure(units, characters, FREQUENCY_HZ)
+    except gain.RecordError as error:
+        sys.exit(f"model: at {level} dBm0, {error}")
+
+with open(os.path.join(run_dir, "model_sweep.txt"), "w") as handle:
+    handle.write("# level_dbm0 gain_db sndr_db ideal_sndr_db, model on an 810 Hz tone\n")
+    for level, result in results.items():
+        handle.write(f"{level:g} {result['gain_db']:.5f} {result['sndr_db']:.3f} {result['ideal_sndr_db']:.3f}\n")
+
+try:
+    tracking = gain.gain_tracking_db({level: result["gain_db"] for level, result in results.items()})
+    shortfall = gain.sndr_shortfall_db({level: result["sndr_db"] for level, result in results.items()},
+                                       {level: result["ideal_sndr_db"] for level, result in results.items()})
+except gain.RecordError as error:
+    sys.exit(f"model: {error}")
+print(f"gain_tracking_db = {tracking:.4f}")
+print(f"sndr_shortfall_db = {shortfall:.3f}")

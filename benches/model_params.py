@@ -1,0 +1,400 @@
+"""Parameters of the real-number model from block runs at the corner, written
+to model.params in the run folder (or the path given)."""
+import math
+import os
+import re
+import subprocess
+import sys
+
+from decks import header, read
+from frames import ROOT
+
+NAMES = (["vref"] + [f"c{bit}" for bit in range(8)] + ["c_bias", "c_top"] + [f"tap{tap}" for tap in range(1, 16)]
+         + ["offset", "trim_step", "half_lsb", "noise", "pedestal"])
+BOTTOMS = ["b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "bb"]
+TAPS = range(1, 16)
+RUN_LIMIT_S = 300
+
+# Toggle searches: the offset over a wide window, then trim 31 and 33 and the
+# half-LSB cell in a narrow one about it.
+OFFSET_WINDOW_V = 16e-3
+WINDOW_V = 1e-3
+RESOLUTION_V = 1e-6
+
+run_dir = os.environ["SIGNOFF_DIR"]
+vdd = float(os.environ["SIGNOFF_VDD"])
+corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+
+def trim_lines(code, half):
+    lines = [f"vt{bit} trim{bit} 0 dc {vdd if code >> bit & 1 else 0}" for bit in range(5, -1, -1)]
+    return lines + [f"vhalf half_lsb 0 dc {vdd if half else 0}"]
+
+
+CORE = """* BIAS, ANALOG GROUND, CLOCK
+vdd vdd 0 {vdd}
+xclk clk ck vdd 0 clock_buffer
+xbias vref ntail itrim iamp vdd 0 bias
+xagnd agnd iamp vdd 0 agnd_buffer
+
+* SAMPLING SWITCH AND COMPARATOR
+* cmp and decided go to the controller's bridge inputs only.
+xsample vin agnd top trk_vin trk_agnd arm ck vdd 0 sample_switch
+xcmp top agnd ck cmp decided trim5 trim4 trim3 trim2 trim1 trim0 half_lsb ntail itrim vdd 0 comparator
+ccmp cmp 0 5f
+cdecided decided 0 5f"""
+
+
+def deck(title, body, control, options=""):
+    return "\n".join([
+        f"dromu model parameters: {title}",
+        header(),
+        read(os.environ["SIGNOFF_NETLIST"]),
+        options,
+        body,
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        control,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def simulate(name, text, wanted):
+    path = os.path.join(run_dir, f"params_{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", path], cwd=run_dir, capture_output=True, text=True,
+                                timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        sys.exit(f"model parameters, {name}: ngspice took over {RUN_LIMIT_S} s")
+    output = result.stdout + result.stderr
+    with open(os.path.join(run_dir, f"params_{name}.log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0 or re.search(r"^\s*error", output, re.M | re.I):
+        sys.exit(f"model parameters, {name}: ngspice failed, see params_{name}.log")
+    values = {}
+    for match in re.finditer(r"^(\w+) = (\S+)\s*$", result.stdout, re.M):
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            pass
+    missing = [key for key in wanted if key not in values or not math.isfinite(values[key])]
+    if missing:
+        sys.exit(f"model parameters, {name}: no value for {', '.join(missing)}, see params_{name}.log")
+    return values
+
+
+# ARRAY
+# Each bottom net is driven alone with the top plate held at AC ground; the top
+# plate driven alone gives everything on it, and what the bottoms do not
+# account for is the array's own top parasitic.
+def array():
+    nets = " ".join(f"d{name}" for name in BOTTOMS)
+    body = [f"xarray ttop {nets} 0 cap_array", "vttop ttop 0 dc 0 ac 0"]
+    body += [f"vd{name} d{name} 0 dc 0 ac 0" for name in BOTTOMS]
+    control = []
+    for name in BOTTOMS + ["total"]:
+        source = "vttop" if name == "total" else f"vd{name}"
+        control += [
+            f"alter {source} acmag = 1",
+            "ac lin 1 1meg 1meg",
+            f"let c_{name} = abs(imag(i(vttop)))/(2*pi*1e6)",
+            f"print c_{name}",
+            "destroy all",
+            f"alter {source} acmag = 0",
+        ]
+    return simulate("array", deck("extracted array", "\n".join(body), "\n".join(control)),
+                    [f"c_{name}" for name in BOTTOMS + ["total"]])
+
+
+# LOADS ON TOP
+# The hold: both legs of the sampling switch off, ck low, trim at 32. top is
+# driven through 1 kOhm and nothing else; the array is left out, so the current
+# charges only the switch and the comparator.
+#
+# The noise is the preamp's output noise over all frequencies, which the latch
+# samples, over its gain: an estimate, since ngspice has no noise analysis of a
+# clocked circuit. Only the comparator's own generators count. What reaches
+# AGND from the buffer and its bias is kept apart, because AGND moves the
+# sample and the decisions alike below the frame rate.
+NOISE_GROUPS = ("xcmp",)
+
+
+def noise_shares(text):
+    """Integrated output noise (V rms) of each block from ngspice's noise
+    summary, with every generator counted once."""
+    shares = {}
+    for kind, name, value in re.findall(r"^onoise_total[._]([mr])\.(\S+) = (\S+)\s*$", text, re.M):
+        last = name.split(".")[-1]
+        if kind == "m" and not last.startswith("msky130"):
+            continue
+        if kind == "r" and re.search(r"_(1overf|thermal)$", last):
+            continue
+        block = name.split(".")[0]
+        shares[block] = shares.get(block, 0.0) + float(value) ** 2
+    return {block: math.sqrt(power) for block, power in shares.items()}
+
+
+def loads():
+    body = "\n".join([
+        read(ROOT, "benches", "harness.spice"),
+        CORE,
+        "bsig vin_s 0 v=v(agnd)",
+        "vtest drive 0 dc {vdd/2} ac 1",
+        "rtest drive probe 1k noisy=0",
+        "vprobe probe top 0",
+        "vtrk trk_vin 0 0",
+        "vtrka trk_agnd 0 0",
+        "varm arm 0 0",
+        *trim_lines(32, 0),
+    ])
+    control = "\n".join([
+        "op",
+        "let top_v = v(top)",
+        "let agnd_v = v(agnd)",
+        "let gate_v = v(xsample.xseries.gate)",
+        "print top_v agnd_v gate_v",
+        "destroy all",
+        "ac lin 1 1meg 1meg",
+        "let c_loads = imag(i(vprobe)/v(top))/(2*pi*1e6)",
+        "print c_loads",
+        "destroy all",
+        "ac lin 1 1k 1k",
+        "let preamp_gain = abs(v(xcmp.pre_p) - v(xcmp.pre_n))/abs(v(top) - v(agnd))",
+        "print preamp_gain",
+        "destroy all",
+        "noise v(xcmp.pre_p, xcmp.pre_n) vtest dec 10 100 10g 1000",
+        "setplot noise2",
+        "print all",
+    ])
+    values = simulate("loads", deck("switch and comparator loads on top", body, control),
+                      ["top_v", "agnd_v", "gate_v", "c_loads", "preamp_gain", "onoise_total"])
+    if abs(values["agnd_v"] - vdd / 2) > 0.05 or abs(values["top_v"] - vdd / 2) > 0.01:
+        sys.exit(f"model parameters, loads: operating point off, agnd {values['agnd_v']:.4f} V, top {values['top_v']:.4f} V")
+    if values["gate_v"] > values["top_v"]:
+        sys.exit(f"model parameters, loads: the series switch is not off (gate {values['gate_v']:.3f} V)")
+
+    with open(os.path.join(run_dir, "params_loads.log")) as handle:
+        shares = noise_shares(handle.read())
+    counted = math.sqrt(sum(share ** 2 for share in shares.values()))
+    if abs(counted / values["onoise_total"] - 1) > 0.01:
+        sys.exit(f"model parameters, loads: the noise shares add up to {counted:.4g} V against {values['onoise_total']:.4g} V")
+    missing = [block for block in NOISE_GROUPS if block not in shares]
+    if missing:
+        sys.exit(f"model parameters, loads: no noise from {', '.join(missing)}")
+    values["noise"] = math.sqrt(sum(shares[block] ** 2 for block in NOISE_GROUPS)) / values["preamp_gain"]
+    values["noise_agnd"] = math.hypot(shares.get("xagnd", 0.0), shares.get("xbias", 0.0)) / values["preamp_gain"]
+    return values
+
+
+# STRING
+# Every bottom-plate switch hangs on vref and the tap bus, with its ground leg
+# on. The mid tap is selected, as when the plates park, so that the bus is not
+# left floating. The bias block takes no DC current from vref.
+def string():
+    switches = [f"xsw{index} {name} vref tap 0 0 0 vdd 0 dac_switch" for index, name in enumerate(BOTTOMS)]
+    selects = [f"vts{tap} ts{tap} 0 {0 if tap == 8 else '{vdd}'}" for tap in TAPS]
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vrefsrc vref_s 0 {vref}",
+        "rref vref_s vref 100",
+        "xstring vref tap " + " ".join(f"ts{tap}" for tap in TAPS) + " vdd 0 rstring",
+        *switches,
+        *selects,
+    ])
+    control = ["op", "let vref_v = v(vref)", "print vref_v"]
+    control += [f"let tap{tap} = v(xstring.t{tap})/v(vref)\nprint tap{tap}" for tap in TAPS]
+    return simulate("string", deck("string taps", body, "\n".join(control)),
+                    ["vref_v"] + [f"tap{tap}" for tap in TAPS])
+
+
+# COMPARATOR
+# Each probe is one decision from rest: the operating point with the switch
+# off, the vin leg tracking from 50 ns, and the clock's first rising edge at
+# 1 us, 20 time constants of the path later. The input is vin minus AGND.
+# Sources and loads are those of the bench harness, with an earlier edge.
+def harness(rise_s):
+    return "\n".join([
+        "vrefsrc vref_s 0 {vref}",
+        "rref vref_s vref 100",
+        f"vclk clk_s 0 pulse(0 {{vdd}} {rise_s:g} 5n 5n 3.9u 7.8125u)",
+        "rclk clk_s clk 50",
+        "cagnd agnd 0 50p",
+        "ragnd agnd 0 100k",
+        "rin vin_s vin 1k",
+    ])
+
+
+PROBE_RISE_S = 1e-6
+PROBE_READ_S = 1.4e-6
+
+
+def search(name, code, half, centre, width):
+    array_nets = " ".join("0" for _ in BOTTOMS)
+    body = "\n".join([
+        harness(PROBE_RISE_S),
+        CORE,
+        f"xarray top {array_nets} 0 cap_array",
+        "vlevel level 0 dc 0",
+        "bsig vin_s 0 v=v(agnd)+v(level)",
+        "vtrk trk_vin 0 pwl(0 0 50n 0 55n {vdd})",
+        "vtrka trk_agnd 0 0",
+        "varm arm 0 0",
+        *trim_lines(code, half),
+    ])
+    # Every vector starts in the constant plot, which outlives each analysis.
+    control = "\n".join([
+        f"let half = {vdd / 2}",
+        "let undecided = 0",
+        "let last = 0",
+        "let decision = 0",
+        f"let lo = {centre!r} - {width!r}",
+        f"let hi = {centre!r} + {width!r}",
+        "let mid = 0",
+        f"while hi - lo > {RESOLUTION_V * 1.5}",
+        "  let mid = (lo + hi)/2",
+        "  alter vlevel dc = $&mid",
+        f"  tran 10n {PROBE_READ_S:g}",
+        "  let last = length(time) - 1",
+        "  let decision = v(cmp)[last]",
+        "  if v(decided)[last] < half",
+        "    let undecided = undecided + 1",
+        "  end",
+        "  destroy all",
+        "  if decision > half",
+        "    let hi = mid",
+        "  else",
+        "    let lo = mid",
+        "  end",
+        "end",
+        "let toggle = (lo + hi)/2",
+        "print toggle undecided",
+    ])
+    # The default tolerances move the toggle by up to 1 mV on this comparator.
+    values = simulate(name, deck(f"comparator toggle, trim {code}, half-LSB cell {'in' if half else 'out'}",
+                                 body, control, ".option reltol=3e-5"), ["toggle", "undecided"])
+    if values["undecided"]:
+        sys.exit(f"model parameters, {name}: {values['undecided']:.0f} probes left the latch undecided")
+    if abs(values["toggle"] - centre) > 0.95 * width:
+        sys.exit(f"model parameters, {name}: the toggle at {values['toggle'] * 1e3:.3f} mV reached the edge of its window")
+    return values["toggle"]
+
+
+# PEDESTAL
+# The switch tracks AGND from 0.2 us with the plates resting on vref, is armed
+# at 1 us and opens after the strobe at 3.9 us, as at R7. The pedestal is top
+# 1 us after the series gate is down less top 20 ns before the command, both
+# taken against AGND because meas keeps only seven digits. At slow_cold the
+# gate is down before the command is, so both are timed from the strobe.
+def pedestal():
+    array_nets = " ".join("vref" for _ in BOTTOMS)
+    body = "\n".join([
+        read(ROOT, "benches", "harness.spice"),
+        CORE,
+        f"xarray top {array_nets} 0 cap_array",
+        "bsig vin_s 0 v=v(agnd)",
+        "vtrk trk_vin 0 pwl(0 0 0.2u 0 0.205u {vdd})",
+        "vtrka trk_agnd 0 0",
+        "varm arm 0 pwl(0 0 1u 0 1.005u {vdd} 7.8225u {vdd} 7.8275u 0)",
+        *trim_lines(32, 0),
+    ])
+    control = "\n".join([
+        f"let half = {vdd / 2}",
+        "tran 10n 6u",
+        "meas tran strobe when v(ck)=$&half rise=1",
+        "meas tran command when v(xsample.series_off)=$&half rise=1 td=$&strobe",
+        "let gate_drive = v(xsample.xseries.gate) - v(top)",
+        "meas tran opened when gate_drive=$&half fall=1 td=$&strobe",
+        "let before = command - 20n",
+        "let after = opened + 1u",
+        "let top_rel = v(top) - v(agnd)",
+        "meas tran top_before find top_rel at=$&before",
+        "meas tran top_after find top_rel at=$&after",
+        "let pedestal = top_after - top_before",
+        "let open_us = opened*1e6",
+        "print pedestal open_us",
+    ])
+    # Tens of uV on 1 V: the tolerances of the switch bench.
+    values = simulate("pedestal", deck("pedestal of the sampling switch", body, control,
+                                       ".option reltol=1e-5 vntol=1e-10 abstol=1e-15"),
+                      ["pedestal", "open_us"])
+    if not 4.0 < values["open_us"] < 5.5:
+        sys.exit(f"model parameters, pedestal: the switch opened at {values['open_us']:.2f} us, not after the strobe")
+    return values
+
+
+def read_params(path):
+    """{name: value} from a parameter file; every name exactly once."""
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", text)
+            if not match or match.group(1) not in NAMES or match.group(1) in values:
+                raise ValueError(f"{path}:{number}: unknown, repeated or unreadable line {line.strip()!r}")
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise ValueError(f"{path}:{number}: {match.group(1)} is not a number")
+            values[match.group(1)] = value
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def extract(target):
+    """Run the block runs in a process of their own and read what they wrote."""
+    result = subprocess.run([sys.executable, os.path.abspath(__file__), target])
+    if result.returncode != 0:
+        sys.exit("model parameters: the block runs failed")
+    try:
+        return read_params(target)
+    except (OSError, ValueError) as error:
+        sys.exit(f"model parameters: {error}")
+
+
+def main():
+    target = sys.argv[1] if len(sys.argv) > 1 else os.path.join(run_dir, "model.params")
+    capacitors = array()
+    on_top = loads()
+    taps = string()
+    offset = search("offset", 32, 0, 0.0, OFFSET_WINDOW_V)
+    below = search("trim_below", 31, 0, offset, WINDOW_V)
+    above = search("trim_above", 33, 0, offset, WINDOW_V)
+    half_in = search("half_lsb", 32, 1, offset, WINDOW_V)
+    held = pedestal()
+
+    bottoms = sum(capacitors[f"c_{name}"] for name in BOTTOMS)
+    array_top = capacitors["c_total"] - bottoms
+    if array_top < 0:
+        sys.exit(f"model parameters: the array's top parasitic comes out negative, {array_top:.4g} F")
+    parameters = [("vref", taps["vref_v"])]
+    parameters += [(f"c{bit}", capacitors[f"c_b{bit}"]) for bit in range(8)]
+    parameters += [
+        ("c_bias", capacitors["c_bb"]),
+        ("c_top", array_top + on_top["c_loads"]),
+    ]
+    parameters += [(f"tap{tap}", taps[f"tap{tap}"]) for tap in TAPS]
+    parameters += [
+        ("offset", offset),
+        ("trim_step", (above - below) / 2),
+        ("half_lsb", half_in - offset),
+        ("noise", on_top["noise"]),
+        ("pedestal", held["pedestal"]),
+    ]
+    lines = [f"# model parameters at {corner}, {vdd:g} V, {os.environ.get('SIGNOFF_TEMP', '?')} C, "
+             "from the block runs of benches/model_params.py",
+             f"# array top parasitic {array_top * 1e15:.2f} fF, switch and comparator {on_top['c_loads'] * 1e15:.2f} fF",
+             f"# noise is an estimate from .noise of the preamp; AGND from its buffer and bias adds {on_top['noise_agnd'] * 1e6:.1f} uV rms, not counted"]
+    lines += [f"{name} = {value:.9g}" for name, value in parameters]
+    with open(target, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,100 @@
+Model parameters
+================
+
+The real-number model takes its parameters from block runs at the same corner,
+which ``benches/model_params.py`` makes and writes to ``model.params`` in the run
+folder. The ``model`` bench and the ``levels`` bench both start it. Every run
+includes the kit and the cells through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, so the array is its extraction and the other blocks are
+their schematics, with the corner's mismatch seed where there is one. Each run is
+one ngspice process on one thread and takes under a minute.
+
+Extraction
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - run
+     - how it is taken
+   * - ``c0`` to ``c7``, ``c_bias``
+     - the extracted array alone, AC at 1 MHz
+     - each bottom net driven alone with ``top`` held at AC ground, so every
+       capacitor between ``top`` and that net counts, wire coupling included
+   * - ``c_top``
+     - the same, plus the sampling switch and the comparator with bias, AGND
+       buffer and clock buffer
+     - ``top`` driven alone gives all of the array on it, and what the bottoms do
+       not account for is its own parasitic. The switch (both legs off) and the
+       comparator (clock low, trim 32) are then driven through 1 kOhm without
+       the array, and their capacitance is added
+   * - ``vref``, ``tap1`` to ``tap15``
+     - operating point of the string with the nine bottom-plate switches on
+       ``vref`` and the tap bus, the mid tap selected
+     - ``vref`` is the node after the bench's 100 Ohm, and each tap is the
+       string's own node over ``vref``
+   * - ``offset``, ``trim_step``, ``half_lsb``
+     - toggle searches of the comparator on the array, with its bias, AGND
+       buffer, clock buffer and the sampling switch tracking the input through
+       1 kOhm
+     - each probe is one decision from rest, bisected to 1 uV. The offset is the
+       toggle at trim 32 with the half-LSB cell out (window +-16 mV). Trim 31 and
+       33 and the half-LSB cell in are searched +-1 mV about it, and
+       ``trim_step`` is half the change from 31 to 33
+   * - ``noise``
+     - ``.noise`` of the preamp in the run of ``c_top``
+     - output noise of the preamp from 100 Hz to 10 GHz over its gain at 1 kHz,
+       counting the comparator's own devices only
+   * - ``pedestal``
+     - the sampling switch tracking AGND on the array, with the comparator and
+       the plates resting on ``vref``; armed, then opened after a strobe
+     - ``top`` 1 us after the series gate is down less ``top`` 20 ns before the
+       open command, both against AGND
+
+The noise is an estimate. ngspice has no noise analysis of a clocked circuit, so
+the run takes the preamp at rest with the clock low and refers the noise that the
+latch would sample to its input. The AGND buffer and the bias block put their own
+noise on AGND, which reaches the comparator's other input. That share is written
+in the parameter file's header and left out of ``noise``, because AGND moves the
+sample and the decisions alike below the frame rate.
+
+The pedestal is taken at AGND, where the decision levels of the low segments
+need it. The switch bench reads the same opening at AGND +- 0.6 V as well.
+
+Values at the typical corner
+----------------------------
+
+From ``signoff sim signoff/dromu.toml model --corner tt`` of 2026-12-21, extracted
+array and schematic blocks, nominal devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - ``vref``
+     - 0.59960 V
+   * - ``c0`` (one unit)
+     - 103.84 fF
+   * - ``c7``
+     - 13.291 pF
+   * - ``c_bias``
+     - 52.08 fF
+   * - ``c_top``
+     - 101.1 fF (38.3 fF array, 62.8 fF switch and comparator)
+   * - taps
+     - within 3e-7 of k/16
+   * - ``offset``
+     - +0.019 mV
+   * - ``trim_step``
+     - -0.214 mV
+   * - ``half_lsb``
+     - -0.117 mV
+   * - ``noise``
+     - 49.6 uV rms, estimate (AGND adds 85.9 uV rms, not counted)
+   * - ``pedestal``
+     - +1.1 uV
+
+The ``model`` bench at tt then gave a gain tracking of 0.035 dB and an SNDR
+shortfall of 1.95 dB, worst at -30 dBm0 (model, 2000 frames a level).

@@ -108,7 +108,20 @@ whose `signoff run signoff/dromu.toml` ended SIGNOFF OPEN and
 | worst terminal voltage in the sampling switch at fast_hot | 1.98 V | 2.171 V, missed | switch bench; edge spikes of 20 to 50 ps |
 | worst gate to bulk of an off device at fast_hot | 1.98 V | 1.9805 V, missed | switch bench |
 | parasitic of `top` in the drawn array | 120 fF | 38.3 fF | `signoff/cap_array.toml`, every corner |
-| gain tracking, model rows, logic rows | | not built | listed in `signoff/pending` |
+| gain tracking, 810 Hz from +3 to -40 dBm0 | 0.1 dB | 0.036 dB (0.035 at tt and fast_hot) | model bench, real-number model with parameters from block runs at the corner, 2000 frames a level |
+| SNDR shortfall against an ideal mu-law coder, +3 to -30 dBm0, stretch | 1 dB | 1.95 dB at tt, 2.62 at slow_cold, 1.69 at fast_hot, missed | model bench, worst at -30 dBm0 (tt) |
+| model against transistors, segments 4 to 7 | 0.5 step | 0.037 step at tt | levels bench, model against the extracted array |
+| model against transistors, segments 0 to 3 | 0.3 mV | 0.049 mV at tt | levels bench |
+| logic rows | | not built | listed in `signoff/pending` |
+
+The model rows come from `signoff sim` runs of the model and levels benches of
+2026-12-21, outside `.ci/run`: the model bench at all three corners, and the
+model's levels against the transistors' at tt. The model takes its capacitors
+from the extracted array, its taps, offset, trim step, half-LSB shift and
+pedestal from block runs of the schematics, and its comparator noise from
+`.noise`, which is an estimate (`doc/model_parameters.rst`). The SNDR shortfall
+is a stretch row and is printed only. It is largest at the low levels, where
+the estimated 41 to 61 uV rms of comparator noise acts on every decision.
 
 The array is 151.8 x 170.2 um (25,836 um2) with its dummy ring and buses
 (`doc/cap_array.png`). Its worst binary ratio error on the extraction is 0.03 %.
@@ -164,7 +177,7 @@ shortest bench at the crossings of the ranges, see `doc/crossings.rst`).
 | `rtl/` | the controller, and the wrapper that d_cosim loads |
 | `layout/` | the klayout.db script that draws the array, and the script of its picture |
 | `benches/` | ngspice decks and their scripts; `harness.spice` holds the bench's reference, clock and loads, `power_on.spice` its supply and power-on reset |
-| `tools/` | the ideal G.711 coder, the decision-level extractor, the frame reader and the settling measurement |
+| `tools/` | the ideal G.711 coder, the decision-level extractor and comparison, the frame reader, the settling measurement, and the gain and SNDR of a tone record |
 | `tests/` | unit tests; `tests/cases/` own inputs, `tests/faults/` planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | design review table, failure notes, crossings, the array's picture |
