@@ -110,13 +110,13 @@ whose `signoff run signoff/dromu.toml` ended SIGNOFF OPEN and
 | parasitic of `top` in the drawn array | 120 fF | 38.3 fF | `signoff/cap_array.toml`, every corner |
 | gain tracking, 810 Hz from +3 to -40 dBm0 | 0.1 dB | 0.036 dB (0.035 at tt and fast_hot) | model bench, real-number model with parameters from block runs at the corner, 2000 frames a level |
 | SNDR shortfall against an ideal mu-law coder, +3 to -30 dBm0, stretch | 1 dB | 1.95 dB at tt, 2.62 at slow_cold, 1.69 at fast_hot, missed | model bench, worst at -30 dBm0 (tt) |
-| model against transistors, segments 4 to 7 | 0.5 step | 0.037 step at tt | levels bench, model against the extracted array |
-| model against transistors, segments 0 to 3 | 0.3 mV | 0.049 mV at tt | levels bench |
+| model against transistors, segments 4 to 7 | 0.5 step | 0.040 step (fast_hot) | levels bench, model against the extracted array |
+| model against transistors, segments 0 to 3 | 0.3 mV | 0.059 mV (fast_hot) | levels bench |
 | logic rows | | not built | listed in `signoff/pending` |
 
 The model rows come from `signoff sim` runs of the model and levels benches of
-2026-12-21, outside `.ci/run`: the model bench at all three corners, and the
-model's levels against the transistors' at tt. The model takes its capacitors
+2026-12-21 at all three corners, outside `.ci/run`, with nominal devices. The
+model takes its capacitors
 from the extracted array, its taps, offset, trim step, half-LSB shift and
 pedestal from block runs of the schematics, and its comparator noise from
 `.noise`, which is an estimate (`doc/model_parameters.rst`). The SNDR shortfall
