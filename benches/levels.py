@@ -1,15 +1,19 @@
-"""Decision levels: the calibrated offset from a sign-toggle search over one
-frame's tracking strobes, then the DAC
-output on top at every forced code of every segment and polarity, both on
-transistors, then the extractor in tools/levels.py."""
+"""Decision levels: the DAC output on top at every forced code of every segment
+and polarity plus the calibrated offset from a sign-toggle search, both on
+transistors, then the extractor in tools/levels.py. Last, the real-number
+model with parameters from block runs at the corner steps the same codes, and
+its levels are compared with the transistors' one by one."""
 import os
 import re
 import subprocess
 import sys
 
-from decks import deck, header, pins, simulate, strobe_search
+import model_params
+from decks import deck, finish, header, pins, simulate, start, strobe_search
 from frames import CLOCK_S, READY_EDGE, ROOT, SIGN_SEARCH_CLOCKS, g711, sign_toggle_mv, value_at
 from levels_deck import SLOTS, frame_codes, slot_end, sources
+
+import levels
 
 FIRST_MOVE_V = 0.256e-3
 LOADED_READY_EDGE = 24
@@ -18,6 +22,16 @@ FORCED_FRAMES = 16
 
 run_dir = os.environ["SIGNOFF_DIR"]
 vdd = float(os.environ["SIGNOFF_VDD"])
+
+# DAC OUTPUT AT EACH FORCED CODE
+# The longest run starts first, beside the offset search and the model's block
+# runs. The trim is loaded at its reset code, since the array's levels do not
+# depend on it.
+body = "\n".join([re.sub(r"^rovr.*$|^roc\d.*$", "", pins(32), flags=re.M),
+                  sources(LOADED_READY_EDGE), "bsig vin_s 0 v=v(agnd)"])
+stop = (LOADED_READY_EDGE + 16 * FORCED_FRAMES + 0.5) * CLOCK_S
+forced = start("forced", deck("dromu levels: forced codes", header(), "dromu", body, stop, "forced.dat",
+                              ["agnd", "xdut.top", "ready"]))
 
 # CALIBRATED OFFSET
 body = pins() + "\nvlevel level 0 dc 0\nbsig vin_s 0 v=v(agnd)+v(level)\n"
@@ -31,13 +45,12 @@ if offset_mv is None:
     sys.exit("the sign bit did not toggle within the search range")
 print(f"offset_mv = {offset_mv:.4f}")
 
-# DAC OUTPUT AT EACH FORCED CODE
-# The trim is loaded at its reset code: the array's levels do not depend on it.
-body = "\n".join([re.sub(r"^rovr.*$|^roc\d.*$", "", pins(32), flags=re.M),
-                  sources(LOADED_READY_EDGE), "bsig vin_s 0 v=v(agnd)"])
-stop = (LOADED_READY_EDGE + 16 * FORCED_FRAMES + 0.5) * CLOCK_S
-trace = simulate("forced", deck("dromu levels: forced codes", header(), "dromu", body, stop, "forced.dat",
-                                ["agnd", "xdut.top", "ready"]))
+# MODEL PARAMETERS
+params_path = os.path.join(run_dir, "model.params")
+model_params.extract(params_path)
+
+# LEVEL RECORD
+trace = finish(forced)
 records = []
 first_steps = []
 for frame, (positive, segment) in enumerate(frame_codes()):
@@ -61,4 +74,28 @@ result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "levels.py"
                         capture_output=True, text=True)
 sys.stdout.write(result.stdout)
 sys.stderr.write(result.stderr)
-sys.exit(result.returncode)
+if result.returncode != 0:
+    sys.exit(result.returncode)
+
+# MODEL LEVELS
+bench = os.path.join(run_dir, "levels_tb.vvp")
+model_record = os.path.join(run_dir, "model_levels.txt")
+for name, command in [
+    ("levels_compile", ["iverilog", "-g2012", "-o", bench, "model/levels_tb.sv", "model/dromu_model.sv", "model/dromu_params.sv", "rtl/dromu_ctrl.sv"]),
+    ("levels_model", ["vvp", bench, f"+params={params_path}", f"+out={model_record}"]),
+]:
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        sys.exit(f"{name} took over 600 s")
+    output = done.stdout + done.stderr
+    with open(os.path.join(run_dir, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if done.returncode != 0 or re.search(r"\b(error|fatal)\b", output, re.I):
+        sys.exit(f"{name} failed, see {name}.log")
+try:
+    differences = levels.compare(levels.read_record(model_record), levels.read_record(record_path))
+except levels.RecordError as error:
+    sys.exit(f"model levels: {error}")
+print(f"model_high_diff_step = {differences['high_diff_step']:.4f}")
+print(f"model_low_diff_mv = {differences['low_diff_mv']:.4f}")

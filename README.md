@@ -111,8 +111,20 @@ whose `signoff run signoff/dromu.toml` ended SIGNOFF OPEN and
 | parasitic of `top` in the drawn array | 120 fF | 38.3 fF | `signoff/cap_array.toml`, every corner |
 | controller's testbench around the model, codes outside their allowance | 0 | 0 of 1866 | `make rtl-bench`, model with `model/nominal.params` in Icarus |
 | controller outputs unknown after reset | 0 | 0 | `make reset-x`, the same |
-| gain tracking, model rows | | not built | listed in `signoff/pending` |
+| gain tracking, 810 Hz from +3 to -40 dBm0 | 0.1 dB | 0.036 dB (0.035 at tt and fast_hot) | model bench, real-number model with parameters from block runs at the corner, 2000 frames a level |
+| SNDR shortfall against an ideal mu-law coder, +3 to -30 dBm0, stretch | 1 dB | 1.95 dB at tt, 2.62 at slow_cold, 1.69 at fast_hot, missed | model bench, worst at -30 dBm0 (tt) |
+| model against transistors, segments 4 to 7 | 0.5 step | 0.040 step (fast_hot) | levels bench, model against the extracted array |
+| model against transistors, segments 0 to 3 | 0.3 mV | 0.059 mV (fast_hot) | levels bench |
 | the controller through the stock flow | 0 violations, slack at least 0 | met, 6.1 ns setup and 0.12 ns hold at worst | `make flow` of 2026-12-21 on commit f7d54fe, routed layout, not part of the CI run above (`doc/flow.rst`) |
+
+The model rows come from `signoff sim` runs of the model and levels benches of
+2026-12-21 at all three corners, outside `.ci/run`, with nominal devices. The
+model takes its capacitors
+from the extracted array, its taps, offset, trim step, half-LSB shift and
+pedestal from block runs of the schematics, and its comparator noise from
+`.noise`, which is an estimate (`doc/model_parameters.rst`). The SNDR shortfall
+is a stretch row and is printed only. It is largest at the low levels, where
+the estimated 41 to 61 uV rms of comparator noise acts on every decision.
 
 The array is 151.8 x 170.2 um (25,836 um2) with its dummy ring and buses
 (`doc/cap_array.png`). Its worst binary ratio error on the extraction is 0.03 %.
@@ -173,7 +185,7 @@ shortest bench at the crossings of the ranges, see `doc/crossings.rst`).
 | `flow/` | the controller's configuration, constraints and scripts for OpenROAD-flow-scripts (`make flow`, see `doc/flow.rst`) |
 | `layout/` | the klayout.db script that draws the array, and the script of its picture |
 | `benches/` | ngspice decks and their scripts; `harness.spice` holds the bench's reference, clock and loads, `power_on.spice` its supply and power-on reset |
-| `tools/` | the ideal G.711 coder, the decision-level extractor, the frame reader, the settling measurement and the reader of the flow's figures |
+| `tools/` | the ideal G.711 coder, the decision-level extractor and comparison, the frame reader, the settling measurement, the gain and SNDR of a tone record, the reader of the flow's figures and the datasheet's row table |
 | `tests/` | unit tests; `tests/cases/` own inputs, `tests/faults/` planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | design review table, failure notes, crossings, the array's picture |
