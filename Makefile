@@ -3,7 +3,7 @@ COSIM   := build/cosim/dromu_cosim.so
 RTL     := rtl/dromu_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cosim spice layout model test signoff tone flow rtl-bench reset-x drift-seeds levels-seeds crossings clean
+.PHONY: all cosim spice layout model test signoff gain tone flow rtl-bench reset-x drift-seeds levels-seeds crossings clean
 
 all: cosim spice layout model
 
@@ -70,7 +70,12 @@ signoff: all
 	  signoff run $$config || exit 1; \
 	done
 
-tone: all
+# The model's gain tracking with the nominal parameters takes seconds, the
+# transistor tone at tt some twenty minutes.
+gain: model
+	python3 benches/model.py --params model/nominal.params
+
+tone: gain
 	signoff sim signoff/dromu.toml tone --corner tt
 	@cat build/signoff/dromu.sim.tone/spec/tone/tt/post.log
 

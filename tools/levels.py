@@ -71,11 +71,8 @@ def check(record, segments):
     return wanted
 
 
-def extract(record, segments=range(SEGMENTS)):
-    """The figures of a record, over the named segments. Raises RecordError on an incomplete or disordered record."""
-    segments = sorted(set(segments))
-    if not segments or not set(segments) <= set(range(SEGMENTS)):
-        raise RecordError(f"segments must be some of 0 to {SEGMENTS - 1}, got {segments}")
+def errors(record, segments=range(SEGMENTS)):
+    """(keys, error of each level in mV after removing the common gain, that gain)."""
     keys = check(record, segments)
     measured = np.array([record[key] for key in keys])
     ideal = np.array([POLARITIES[polarity] * units_to_mv(level(segment, step)) for polarity, segment, step in keys])
@@ -84,7 +81,15 @@ def extract(record, segments=range(SEGMENTS)):
     gain = float(measured @ ideal / (ideal @ ideal))
     if gain <= 0:
         raise RecordError(f"the levels give a gain of {gain:.4g}, so they are not a coder's")
-    error_mv = measured / gain - ideal
+    return keys, measured / gain - ideal, gain
+
+
+def extract(record, segments=range(SEGMENTS)):
+    """The figures of a record, over the named segments. Raises RecordError on an incomplete or disordered record."""
+    segments = sorted(set(segments))
+    if not segments or not set(segments) <= set(range(SEGMENTS)):
+        raise RecordError(f"segments must be some of 0 to {SEGMENTS - 1}, got {segments}")
+    keys, error_mv, gain = errors(record, segments)
     figures = {}
 
     high = [index for index, key in enumerate(keys) if key[1] >= 4]

@@ -156,9 +156,12 @@ that failed is on the pending list, `signoff/pending`, which CI prints.
 
 ## Getting started
 
-On a fresh machine of the project's kind, this builds the controller for d_cosim and
-the array's layout, and runs the whole coder on an 810 Hz tone at -10 dBm0 at the
-typical corner, printing each frame's input, code and error, and the worst error:
+On a fresh machine of the project's kind, this builds the controller for d_cosim,
+the model and the array's layout, runs the real-number model with its nominal
+parameters on an 810 Hz tone from +3 to -40 dBm0 (gain and SNDR at each level and
+the gain tracking, in about half a minute), and then the whole coder on
+transistors on the same tone at -10 dBm0 at the typical corner, printing each
+frame's input, code and error, and the worst error:
 
     bash .ci/setup && make tone
 
