@@ -75,10 +75,10 @@ unreadable name stops the run with a non-zero exit (``tests/test_model.py``).
      - 0.5996, the bench's 0.6 V through 100 Ohm with about 4 uA drawn
    * - ``c0`` to ``c7``
      - binary capacitors, ``c7`` the largest (F)
-     - 2^j x 102.60 fF, the 7 x 7 um unit on the kit's typical MIM model
+     - 2^j x 102.245 fF, the 7 x 7 um unit on the kit's typical MIM model (area capacitance only, sides grown by 0.15 um)
    * - ``c_bias``
      - bias capacitor (F)
-     - 51.37 fF, 7 x 3.425 um
+     - 51.12 fF, 7 x 3.425 um
    * - ``c_top``
      - the rest of ``top`` to fixed potentials (F)
      - 130 fF, an estimate: 38.3 fF of extracted array, comparator input and sampling switch
