@@ -22,6 +22,10 @@ vti5 ti5 0 {vdd}
 vlevel level 0 dc 0
 bsig vin_s 0 v=v(agnd)+v(level)
 
+* Device bypass keeps the trim codes and the calibrated offset (within 0.012 mV)
+* in three quarters of the time; signoff/dromu.toml has the study.
+.options bypass=1
+
 .control
 set num_threads=1
 save xdut.xsample.series_off xdut.top xdut.cmp vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0

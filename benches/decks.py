@@ -66,8 +66,11 @@ def strobe_search(first_edge, first_move_v, vdd):
     ]
 
 
-def deck(title, head, top, body, stop_s, data, vectors, before=(), after=(), power=None, uic=False):
-    """A whole deck; power replaces the steady supply and power-on reset."""
+def deck(title, head, top, body, stop_s, data, vectors, before=(), after=(), power=None, uic=False,
+         bypass=False):
+    """A whole deck; power replaces the steady supply and power-on reset. Device
+    bypass is for the offset searches alone, where it was shown to keep the trim
+    codes and the offset (signoff/dromu.toml)."""
     includes = [read(ROOT, "spice", "dromu.spice")]
     if top == "dromu_cal":
         includes.append(read(ROOT, "benches", "cal_core.spice"))
@@ -80,6 +83,7 @@ def deck(title, head, top, body, stop_s, data, vectors, before=(), after=(), pow
         power if power is not None else read(ROOT, "benches", "power_on.spice"),
         DUT.format(top=top),
         body,
+        ".options bypass=1" if bypass else "",
         ".control",
         "set num_threads=1",
         "save " + " ".join(vectors),

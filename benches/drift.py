@@ -19,7 +19,7 @@ vdd = float(os.environ["SIGNOFF_VDD"])
 stop = (READY_EDGE + 2) * CLOCK_S
 body = pins() + "\nbsig vin_s 0 v=v(agnd)\n"
 trace = simulate("calibrate", deck("dromu drift: calibration at 25 C", header(CAL_TEMP), "dromu_cal",
-                                    body, stop, "calibrate.dat", ["ready"] + TRIM_PINS))
+                                    body, stop, "calibrate.dat", ["ready"] + TRIM_PINS, bypass=True))
 if value_at(trace, "v(ready)", stop) < vdd / 2:
     sys.exit("calibration at 25 C did not finish")
 trim = sum((value_at(trace, f"v({pin})", stop) > vdd / 2) << (5 - i) for i, pin in enumerate(TRIM_PINS))
@@ -31,7 +31,8 @@ stop = (LOADED_READY_EDGE + SIGN_SEARCH_CLOCKS) * CLOCK_S
 stops, moves = strobe_search(LOADED_READY_EDGE, FIRST_MOVE_V, vdd)
 trace = simulate("held", deck(f"dromu drift: trim held at {os.environ['SIGNOFF_TEMP']} C", header(),
                               "dromu_cal", body, stop, "held.dat",
-                              ["xdut.cmp", "xdut.top", "vin_s", "agnd", "valid", "ready", "code7"], stops, moves))
+                              ["xdut.cmp", "xdut.top", "vin_s", "agnd", "valid", "ready", "code7"], stops, moves,
+                              bypass=True))
 offset, _, _ = sign_toggle_mv(trace, vdd, LOADED_READY_EDGE)
 if offset is None:
     sys.exit("the sign bit did not toggle within the search range")
