@@ -111,3 +111,102 @@ allowance is the tolerance of each decision level: 0.8 mV in segments 0 to 3 and
 half a step above.
 
 .. include:: code_table.rst
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - size
+     - from
+   * - capacitor array with its dummy ring and buses
+     - 151.8 x 170.2 um (25,836 um2)
+     - ``layout/cap_array.py``, DRC and LVS clean in ``signoff/cap_array.toml``
+   * - controller, placed and routed in sky130_fd_sc_hd
+     - 97.4 x 97.4 um (9,488 um2, 4,706 um2 of cells)
+     - the ``flow`` bench (``doc/flow.rst``)
+
+The comparator, sampling switch, string, AGND buffer, bias and clock buffer are
+not drawn yet, so the macro's total area is not known. The array and the
+controller take 0.035 mm2 of the 0.1 mm2 planned for the whole macro.
+
+.. image:: cap_array.png
+   :width: 300
+
+.. image:: dromu_ctrl.png
+   :width: 300
+
+Supply current
+--------------
+
+The mean current from ``vdd`` while converting, after ``ready``, in the coder
+bench of the CI run named below (schematic blocks with the extracted array, the
+bench's 100 kOhm and 50 pF on AGND included):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - current
+   * - tt
+     - 50.0 uA (limit 150 uA)
+   * - slow_cold
+     - 37.2 uA
+   * - fast_hot
+     - 75.0 uA
+
+The string and the trim unit draw about 4 uA from ``vref``. The controller's own
+logic power is not in these figures, since it runs through d_cosim.
+
+Performance
+-----------
+
+Every row of the specification and every row the project added is listed below
+with its worst figure at each corner and its margin to the nearer limit. The
+corners are typical (tt, 1.8 V, 25 C), slow_cold (ss, 1.62 V, -40 C) and
+fast_hot (ff, 1.98 V, 125 C); rows with mismatch take the worst of eight fixed
+seeds, and the drift row the worse of -40 and 125 C. The source column says
+whether a figure comes from the schematic blocks with the extracted array, from
+the schematic blocks alone, from the real-number model, from the controller's
+logic in Icarus, or from the routed controller. A row that is not met stays in
+``signoff/pending`` with its reason. The logic and flow rows run once and are
+shown under tt; the flow times the controller at the kit's own slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners (``doc/flow.rst``).
+
+The figures come from ``.ci/run`` on a fresh clone of commit ebd339d on
+2026-12-21 (08:38 to 09:32 UTC), which ended SIGNOFF OPEN for
+``signoff/dromu.toml`` (33 of 35 rows met, the two missed ones being the sampling
+switch's device voltages) and SIGNOFF PASS for ``signoff/cap_array.toml``.
+
+.. include:: rows.rst
+
+The decision-level error of each level after removing the common gain, in units
+of its allowance, at fast_hot (transistors with the extracted array, and the
+model with parameters from block runs at the same corner):
+
+.. image:: levels_error.png
+
+Model
+-----
+
+The real-number model (``doc/model.rst``) runs the controller itself around the
+analog part's equations, with capacitors from the extracted array and taps,
+comparator offset, trim step, half-LSB shift and pedestal from block runs at the
+corner (``doc/model_parameters.rst``). Its comparator noise (41 to 61 uV rms
+over the corners) comes from ``.noise`` and is an estimate. It agrees with the
+transistors within 0.037 step above segment 3 and 0.067 mV below. On an 810 Hz
+tone of 2000 frames a level it gives the gain tracking and the SNDR that are
+too long to run on transistors:
+
+.. image:: gain_tracking.png
+
+.. image:: sndr.png
+
+The SNDR falls short of the ideal coder's on the same samples by up to 1.95 dB
+at tt between +3 and -30 dBm0, against the stretch goal of 1 dB. The residue
+that ``tools/gain.py`` measures includes the output's DC, and the calibrated
+comparator leaves about one unit (73 uV) of offset, which counts at the low
+levels. The plots are drawn by ``doc/plots.py`` from the levels run at fast_hot
+and the model run at tt of the CI run above.

@@ -72,7 +72,13 @@ deciding strobe (R1, R3, R5 and R7) follows one at the same input, and both
 frames' ``code7`` must agree with R7. On two seeds at each corner this gave the
 same trim codes and offsets within 0.042 mV of the six-frame search, in 167 clocks
 a cal run instead of 232. Device bypass took another quarter off, with the same
-trim codes and offsets within 0.012 mV.
+trim codes and offsets within 0.012 mV, but a whole CI run with it everywhere
+showed what it costs elsewhere: the AGND loop bench's kick settled to 20 uV in
+4.95 us instead of 1.50 us at fast_hot, and that run took 11 minutes instead of
+10 seconds, and the model's pedestal run at slow_cold read 22.2 uV instead of
+3.4 uV. Bypass skips a device whose terminals moved less than the
+tolerances, some 0.27 mV on a node near VDD/2, which is too coarse for a
+microvolt settling figure. It is now set in the cal and drift benches only.
 
 Input read at the pin instead of the source
 -------------------------------------------

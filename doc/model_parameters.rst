@@ -98,13 +98,14 @@ array and schematic blocks, nominal devices:
 
 The ``model`` bench at tt then gave a gain tracking of 0.035 dB and an SNDR
 shortfall of 1.95 dB, worst at -30 dBm0 (model, 2000 frames a level). The
-``levels`` bench put the model's decision levels within 0.037 step of the
-transistors' in segments 4 to 7 and within 0.049 mV below them.
+``levels`` bench put the model's decision levels within 0.036 step of the
+transistors' in segments 4 to 7 and within 0.044 mV below them.
 
 Across the corners
 ------------------
 
-The same benches at the other corners, 2026-12-21, nominal devices:
+The model and levels benches of ``.ci/run`` on commit ebd339d (2026-12-21),
+nominal devices:
 
 .. list-table::
    :header-rows: 1
@@ -119,24 +120,28 @@ The same benches at the other corners, 2026-12-21, nominal devices:
    * - tt
      - 0.035 dB
      - 1.95 dB
-     - 0.037 step
-     - 0.049 mV
+     - 0.036 step
+     - 0.044 mV
      - 49.6 uV
      - +1.1 uV
    * - slow_cold
-     - 0.036 dB
-     - 2.62 dB
-     - 0.034 step
-     - 0.040 mV
+     - 0.037 dB
+     - 2.17 dB
+     - 0.036 step
+     - 0.067 mV
      - 41.2 uV
-     - +22.2 uV
+     - +3.4 uV
    * - fast_hot
      - 0.035 dB
-     - 1.69 dB
-     - 0.040 step
+     - 1.73 dB
+     - 0.037 step
      - 0.059 mV
      - 61.1 uV
      - -3.2 uV
+
+Earlier runs of these benches with device bypass in every simulation put the
+pedestal at slow_cold at +22.2 uV; bypass is now kept to the cal and drift
+benches (``signoff/dromu.toml``).
 
 With ``tests/faults/rstring_top_on_vdd.patch`` applied, which ties the string's
 top resistor to vdd, the model bench at fast_hot gave a gain tracking of 3.56 dB.

@@ -69,27 +69,30 @@ the MSB, each kept by the majority of 13 decisions, then the half-LSB cell.
 
 ## Results
 
-Every figure below, except the two rows that name the model, comes from ngspice
-with the controller through d_cosim. The
-capacitor array is simulated from its extraction (Magic, capacitance only); every
-other block is hand-written SPICE with junction areas and estimated wire loads.
-Unless a row says otherwise, a figure is the worst over the typical, slow_cold
-(ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C) corners, from `.ci/run` on a
-fresh clone of commit 641bb51 with an empty HOME (2026-12-21, 02:00 to 03:15 UTC),
-whose `signoff run signoff/dromu.toml` ended SIGNOFF OPEN and
-`signoff run signoff/cap_array.toml` SIGNOFF PASS.
+The transistor figures below come from ngspice with the controller through
+d_cosim. The capacitor array is simulated from its extraction (Magic,
+capacitance only); every other block is hand-written SPICE with junction areas
+and estimated wire loads. The model rows come from the real-number model in
+Icarus with parameters from block runs at the same corner, the logic rows from
+Icarus, and the flow rows from the routed controller. Unless a row says
+otherwise, a figure is the worst over the typical, slow_cold (ss, 1.62 V, -40 C)
+and fast_hot (ff, 1.98 V, 125 C) corners, from `.ci/run` on a fresh clone of
+commit ebd339d with an empty HOME (2026-12-21, 08:38 to 09:32 UTC), whose
+`signoff run signoff/dromu.toml` ended SIGNOFF OPEN (33 of 35 rows met, faults
+passed) and `signoff run signoff/cap_array.toml` SIGNOFF PASS. The datasheet
+(`doc/datasheet.rst`) gives every row at each corner with its margin.
 
 | row | limit | figure | where it comes from |
 |---|---|---|---|
-| offset after calibration | +-0.5 mV | -0.216 to +0.104 mV | cal bench, 8 mismatch seeds at each corner |
+| offset after calibration | +-0.5 mV | -0.102 to +0.166 mV | cal bench, 8 mismatch seeds at each corner, extracted array |
 | offset after calibration, stretch | +-0.25 mV | met, as above | same runs |
 | offset before trim | printed | -1.06 to +2.08 mV | same runs, trim 32 loaded with the half-LSB cell in |
-| offset with the 25 C trim held at -40 and 125 C | +-2 mV | -0.064 mV at every corner | drift bench, nominal devices |
-| the same on the eight seeds at tt | +-2 mV | -0.19 to +0.19 mV | `make drift-seeds` of 2026-12-21 on commit 73f2f4f, before the sampling switch's last revision |
-| decision levels, segments 4 to 7 | 0.5 step | 0.088 step | levels bench, extracted array, fast_hot |
-| the levels on the eight seeds at tt | 0.5 step, 0.8 mV, +-0.2 dB | 0.082 step, 0.159 mV, -0.067 dB | `make levels-seeds` (as `signoff sim`, -j 5) of 2026-12-21 on commit 641bb51, 03:55 to 04:34 UTC |
-| decision levels, segments 0 to 3 | 0.8 mV | 0.179 mV | levels bench, extracted array, slow_cold |
+| offset with the 25 C trim held at -40 and 125 C | +-2 mV | -0.144 to +0.112 mV | drift bench, nominal devices |
+| the same on the eight seeds at tt | +-2 mV | -0.19 to +0.19 mV | `make drift-seeds` of 2026-12-21 on commit 73f2f4f, before the sampling switch's last revision and the two-frame search |
+| decision levels, segments 4 to 7 | 0.5 step | 0.092 step | levels bench, extracted array, slow_cold |
+| decision levels, segments 0 to 3 | 0.8 mV | 0.193 mV | levels bench, extracted array, slow_cold |
 | full-scale gain | +-0.2 dB | -0.073 dB | levels bench, extracted array, fast_hot |
+| the levels on the eight seeds at tt | 0.5 step, 0.8 mV, +-0.2 dB | 0.082 step, 0.159 mV, -0.067 dB | `make levels-seeds` (as `signoff sim`, -j 5) of 2026-12-21 on commit 641bb51, 03:55 to 04:34 UTC, with the six-frame search |
 | first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.98 to 0.99 units | levels bench |
 | tone at -10 dBm0, worst distance outside the code's interval | 1 allowance | 0.178 | tone bench, tt, whole coder |
 | DC inputs in every segment and 1.7 % below the top of segments 4 to 7 | 1 allowance | 0.294 (tt), 0.074 (slow_cold), 0.037 (fast_hot) | coder bench, whole coder |
@@ -100,8 +103,8 @@ whose `signoff run signoff/dromu.toml` ended SIGNOFF OPEN and
 | bias trim loop phase margin | 60 deg | 76.2 deg | bias_loop bench, fast_hot |
 | bias trim loop gain margin | 10 dB | 15.6 dB | bias_loop bench, fast_hot |
 | bias and AGND settled after a 20 us ramp | 200 us | 25.0 us | startup bench, slow_cold |
-| calibration after a supply ramp, latch tilted set | +-0.5 mV | +0.136 mV | power_up bench, slow_cold |
-| calibration after a reset in a frame's hold | +-0.5 mV | -0.104 mV | reset bench, tt |
+| calibration after a supply ramp, latch tilted set | +-0.5 mV | +0.130 mV | power_up bench, slow_cold |
+| calibration after a reset in a frame's hold | +-0.5 mV | -0.098 mV | reset bench, tt |
 | sampling path resistance at slow_cold | 5 kOhm | 0.91 kOhm (AGND leg 1.20) | switch bench |
 | hold droop at fast_hot | 0.1 mV | 0.012 mV | switch bench |
 | pedestal | 0.05 mV | 0.021 mV | switch bench |
@@ -109,25 +112,24 @@ whose `signoff run signoff/dromu.toml` ended SIGNOFF OPEN and
 | worst terminal voltage in the sampling switch at fast_hot | 1.98 V | 2.171 V, missed | switch bench; edge spikes of 20 to 50 ps |
 | worst gate to bulk of an off device at fast_hot | 1.98 V | 1.9805 V, missed | switch bench |
 | parasitic of `top` in the drawn array | 120 fF | 38.3 fF | `signoff/cap_array.toml`, every corner |
-| controller's testbench around the model, codes outside their allowance | 0 | 0 of 1866 | `make rtl-bench`, model with `model/nominal.params` in Icarus |
-| controller outputs unknown after reset | 0 | 0 | `make reset-x`, the same |
-| gain tracking, 810 Hz from +3 to -40 dBm0 | 0.1 dB | 0.036 dB (0.035 at tt and fast_hot) | model bench, real-number model with parameters from block runs at the corner, 2000 frames a level |
-| SNDR shortfall against an ideal mu-law coder, +3 to -30 dBm0, stretch | 1 dB | 1.95 dB at tt, 2.62 at slow_cold, 1.69 at fast_hot, missed | model bench, worst at -30 dBm0 (tt) |
-| model against transistors, segments 4 to 7 | 0.5 step | 0.040 step (fast_hot) | levels bench, model against the extracted array |
-| model against transistors, segments 0 to 3 | 0.3 mV | 0.059 mV (fast_hot) | levels bench |
-| the controller through the stock flow | 0 violations, slack at least 0 | met, 6.1 ns setup and 0.12 ns hold at worst | `make flow` of 2026-12-21 on commit f7d54fe, routed layout, not part of the CI run above (`doc/flow.rst`) |
+| gain tracking, 810 Hz from +3 to -40 dBm0 | 0.1 dB | 0.037 dB (slow_cold) | model bench, 2000 frames a level |
+| SNDR shortfall against an ideal mu-law coder, +3 to -30 dBm0, stretch | 1 dB | 1.95 dB at tt, 2.17 at slow_cold, 1.73 at fast_hot, missed | model bench, worst at -30 dBm0 |
+| model against transistors, segments 4 to 7 | 0.5 step | 0.037 step (fast_hot) | levels bench, model against the extracted array |
+| model against transistors, segments 0 to 3 | 0.3 mV | 0.067 mV (slow_cold) | levels bench |
+| controller's testbench around the model, codes outside their allowance | 0 | 0 of 1866 | rtl_bench, model with `model/nominal.params` in Icarus |
+| controller outputs unknown after reset | 0 | 0 | reset_x, the same |
+| the controller through the stock flow | 0 violations, slack at least 0 | 0 violations; setup 6.11 ns slow, 8.59 ns fast; hold 0.31 ns slow, 0.12 ns fast | flow bench, routed layout (`doc/flow.rst`) |
 
-The model rows come from `signoff sim` runs of the model and levels benches of
-2026-12-21 at all three corners, outside `.ci/run`, with nominal devices. The
-model takes its capacitors
-from the extracted array, its taps, offset, trim step, half-LSB shift and
-pedestal from block runs of the schematics, and its comparator noise from
-`.noise`, which is an estimate (`doc/model_parameters.rst`). The SNDR shortfall
-is a stretch row and is printed only. It is largest at the low levels, where
-the estimated 41 to 61 uV rms of comparator noise acts on every decision.
+The model takes its capacitors from the extracted array, its taps, offset, trim
+step, half-LSB shift and pedestal from block runs of the schematics, and its
+comparator noise (41 to 61 uV rms) from `.noise`, which is an estimate
+(`doc/model_parameters.rst`). The SNDR shortfall is a stretch row and is printed
+only. It is largest at the low levels, where the DC that the calibrated
+comparator leaves (about one unit) counts in the residue.
 
 The array is 151.8 x 170.2 um (25,836 um2) with its dummy ring and buses
-(`doc/cap_array.png`). Its worst binary ratio error on the extraction is 0.03 %.
+(`doc/cap_array.png`), and the routed controller 97.4 x 97.4 um
+(`doc/dromu_ctrl.png`). The array's worst binary ratio error on the extraction is 0.03 %.
 On the eight seeds the first level, code (0,1), lies between -0.90 and +0.84
 units (seed 8 and seed 5), where the nominal devices put it at 0.99. The
 project's row on it holds only the nominal devices, and the seeds' levels in
@@ -136,7 +138,8 @@ holds there.
 The worst coder figure at tt, 0.294, is an input of 147.8 units coded one step
 low, 0.24 mV outside its code's ideal interval and within the 0.8 mV allowance. Both missed rows are project rows on the
 sampling switch's device voltages, open in `signoff/pending` with their attempts.
-The whole `.ci/run` took 75 minutes on 8 cores against the 30-minute aim. At the
+The whole `.ci/run` took 54 minutes on 8 cores against the 30-minute aim
+(`signoff/pending`, row ci_time). At the
 crossings of the ranges (ss at 1.62 V and -40 C, ff at 1.62 V and 125 C, and both
 process corners with the passives crossed) every block keeps working and no row
 that holds at the sign-off corners misses (`doc/crossings.rst`, nominal devices).
@@ -191,4 +194,4 @@ shortest bench at the crossings of the ranges, see `doc/crossings.rst`).
 | `tools/` | the ideal G.711 coder, the decision-level extractor and comparison, the frame reader, the settling measurement, the gain and SNDR of a tone record, the reader of the flow's figures and the datasheet's row table |
 | `tests/` | unit tests; `tests/cases/` own inputs, `tests/faults/` planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | design review table, failure notes, crossings, the array's picture |
+| `doc/` | the datasheet with its generated row and code tables and plots (`doc/plots.py` draws them from a CI run's levels and model folders), design review table, failure notes, crossings, model, flow, and the array's and controller's pictures |
