@@ -88,7 +88,7 @@ passed) and `signoff run signoff/cap_array.toml` SIGNOFF PASS. The datasheet
 | offset after calibration, stretch | +-0.25 mV | met, as above | same runs |
 | offset before trim | printed | -1.06 to +2.08 mV | same runs, trim 32 loaded with the half-LSB cell in |
 | offset with the 25 C trim held at -40 and 125 C | +-2 mV | -0.144 to +0.112 mV | drift bench, nominal devices |
-| the same on the eight seeds at tt | +-2 mV | -0.208 to +0.176 mV on 15 of the 16 runs; seed 7 at 125 C failed there and gave -1.264 mV alone, see below | `make drift-seeds` (as `signoff sim`, -j 4) of 2026-12-21 on commit ae89317, 09:34 to 09:59 UTC |
+| the same on the eight seeds at tt | +-2 mV | -0.208 to +0.176 mV on 15 of the 16 runs; seed 7 at 125 C failed, see below | `make drift-seeds` (as `signoff sim`, -j 4) of 2026-12-21 on commit ae89317, 09:34 to 09:59 UTC |
 | decision levels, segments 4 to 7 | 0.5 step | 0.092 step | levels bench, extracted array, slow_cold |
 | decision levels, segments 0 to 3 | 0.8 mV | 0.193 mV | levels bench, extracted array, slow_cold |
 | full-scale gain | +-0.2 dB | -0.073 dB | levels bench, extracted array, fast_hot |
@@ -138,10 +138,15 @@ holds there.
 In the drift seeds, the run of seed 7 held at 125 C failed its tracking check:
 `top` stayed at AGND (0.08 to 0.11 mV below it, drifting) through R0 to R7 of the
 first frame after the reset that loads the trim, while the input moved by 2 to
-3.8 mV. Its deck, rerun alone outside signoff twice (once with more nodes saved),
-tracked within about 1 uV and gave -1.264 mV, the largest drift of the sixteen
-and inside the 2 mV limit. So the failing run did not repeat, and its cause is
-not found; the case is open in `signoff/pending` (row drift_seed7_hot).
+3.8 mV. Its deck, rerun alone with signoff's ngspice settings and more nodes
+saved, shows why: the sampling switch's open latch sets at the falling edge five
+clocks after the reset's release, while only the AGND leg is on and `arm` is
+low, and it holds the series switch open until both legs go off at the end of
+the first frame. Without device bypass it does the same. Rerun without
+signoff's compatibility settings the deck tracks, which is how an earlier rerun
+here missed it. With a calibration in place of the loaded trim, the same latch
+would hold `top` through the trim votes. The cause inside the latch is not found
+yet; the case is open in `signoff/pending` (row drift_seed7_hot).
 The worst coder figure at tt, 0.294, is an input of 147.8 units coded one step
 low, 0.24 mV outside its code's ideal interval and within the 0.8 mV allowance. Both missed rows are project rows on the
 sampling switch's device voltages, open in `signoff/pending` with their attempts.
