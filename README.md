@@ -139,9 +139,10 @@ In the drift seeds, the run of seed 7 held at 125 C failed its tracking check:
 `top` stayed at AGND (0.08 to 0.11 mV below it, drifting) through R0 to R7 of the
 first frame after the reset that loads the trim, while the input moved by 2 to
 3.8 mV. Its deck, rerun alone with signoff's ngspice settings and more nodes
-saved, shows why: the sampling switch's open latch sets at the falling edge five
-clocks after the reset's release, while only the AGND leg is on and `arm` is
-low, and it holds the series switch open until both legs go off at the end of
+saved, shows why: the sampling switch's open latch flips set 2.5 ns into the
+clock input's falling edge five clocks after the reset's release, while its set
+input (`set_n`) and its clear input (`tracking`) both stay high and `arm` is
+low, so something couples into the latch rather than driving it. It holds the series switch open until both legs go off at the end of
 the first frame. Without device bypass it does the same. Rerun without
 signoff's compatibility settings the deck tracks, which is how an earlier rerun
 here missed it. With a calibration in place of the loaded trim, the same latch
