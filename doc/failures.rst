@@ -204,3 +204,15 @@ The worst terminal voltage is now 2.171 V at fast_hot, set by edge spikes of 20
 to 50 ps, and the worst gate to bulk of an off device is 1.9805 V, the supply
 plus 0.5 mV of overshoot. Both rows stay open in ``signoff/pending`` with the
 attempts that did not help.
+
+The open latch flips set at a clock edge (open)
+-----------------------------------------------
+
+The drift bench on the eight seeds (``make drift-seeds``, 2026-12-21) failed on
+seed 7 held at 125 C at tt: ``top`` stayed at AGND through the first frame after
+the reset that loads the trim. The sampling switch's open latch flips set 2.5 ns
+into the clock input's falling edge five clocks after the reset's release, with
+its set input, its clear input and ``arm`` all steady, and it keeps the series
+switch open until both legs go off at the end of that frame. The same deck does
+it without device bypass too. The coupling path into the latch is not found and
+nothing is fixed yet; the case is open in ``signoff/pending``.
