@@ -11,6 +11,7 @@ import sys
 import model_params
 from decks import deck, finish, header, pins, simulate, start, strobe_search
 from frames import CLOCK_S, READY_EDGE, ROOT, SIGN_SEARCH_CLOCKS, g711, sign_toggle_mv, value_at
+from icarus import build, run as run_tool
 from levels_deck import SLOTS, frame_codes, slot_end, sources
 
 import levels
@@ -78,21 +79,9 @@ if result.returncode != 0:
     sys.exit(result.returncode)
 
 # MODEL LEVELS
-bench = os.path.join(run_dir, "levels_tb.vvp")
+bench = build(run_dir, "levels_compile", "levels_tb")
 model_record = os.path.join(run_dir, "model_levels.txt")
-for name, command in [
-    ("levels_compile", ["iverilog", "-g2012", "-o", bench, "model/levels_tb.sv", "model/dromu_model.sv", "model/dromu_params.sv", "rtl/dromu_ctrl.sv"]),
-    ("levels_model", ["vvp", bench, f"+params={params_path}", f"+out={model_record}"]),
-]:
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"{name} took over 600 s")
-    output = done.stdout + done.stderr
-    with open(os.path.join(run_dir, f"{name}.log"), "w") as handle:
-        handle.write(output)
-    if done.returncode != 0 or re.search(r"\b(error|fatal)\b", output, re.I):
-        sys.exit(f"{name} failed, see {name}.log")
+run_tool(run_dir, "levels_model", ["vvp", bench, f"+params={params_path}", f"+out={model_record}"])
 try:
     differences = levels.compare(levels.read_record(model_record), levels.read_record(record_path))
 except levels.RecordError as error:

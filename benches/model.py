@@ -3,13 +3,12 @@ parameters from block runs at the corner (or from a given file): gain tracking
 and SNDR."""
 import argparse
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tools"))
 
 from frames import ROOT  # noqa: E402
+from icarus import build, run  # noqa: E402
 
 import gain  # noqa: E402
 
@@ -17,25 +16,12 @@ LEVELS_DBM0 = [3, 0, -5, -10, -15, -20, -25, -30, -35, -40]
 FREQUENCY_HZ = 810
 FRAMES = 2000
 SEED = 1
-RUN_LIMIT_S = 600
 
 parser = argparse.ArgumentParser(description=__doc__)
 parser.add_argument("--params", help="parameter file to use in place of the block runs, for example model/nominal.params")
 arguments = parser.parse_args()
 run_dir = os.path.join(ROOT, "build", "gain") if arguments.params else os.environ["SIGNOFF_DIR"]
 os.makedirs(run_dir, exist_ok=True)
-
-
-def run(name, command):
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"model: {name} took over {RUN_LIMIT_S} s")
-    output = result.stdout + result.stderr
-    with open(os.path.join(run_dir, f"{name}.log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or re.search(r"\b(error|fatal)\b", output, re.I):
-        sys.exit(f"model: {name} failed, see {name}.log")
 
 
 # PARAMETERS
@@ -54,12 +40,11 @@ else:
     print(f"pedestal_uv = {params['pedestal'] * 1e6:.2f}")
 
 # TONE SWEEP
-bench = os.path.join(run_dir, "tone_tb.vvp")
-run("tone_compile", ["iverilog", "-g2012", "-o", bench, "model/tone_tb.sv", "model/dromu_model.sv", "model/dromu_params.sv", "rtl/dromu_ctrl.sv"])
+bench = build(run_dir, "tone_compile", "tone_tb")
 results = {}
 for index, level in enumerate(LEVELS_DBM0):
     record = os.path.join(run_dir, f"tone_{index}.txt")
-    run(f"tone_{index}", ["vvp", bench, f"+params={params_path}", f"+level_dbm0={level}",
+    run(run_dir, f"tone_{index}", ["vvp", bench, f"+params={params_path}", f"+level_dbm0={level}",
                           f"+freq_hz={FREQUENCY_HZ}", f"+frames={FRAMES}", f"+seed={SEED + index}", f"+out={record}"])
     try:
         units, characters = gain.read_record(record, FRAMES)

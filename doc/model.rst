@@ -161,7 +161,10 @@ Results
 -------
 
 All figures below come from the model with ``model/nominal.params`` in Icarus
-13.0, run on 2026-12-21 on the commit that adds the model.
+13.0, run on 2026-12-21 on commit b4be1e1, which adds the model. The nominal
+capacitors were then set to the kit's area-only MIM model (102.245 fF a unit
+instead of 102.60 fF); ``make rtl-bench`` and ``make reset-x`` rerun on that file
+gave the same figures, and the tone and levels figures were not rerun.
 
 - ``tone_tb`` at 810 Hz, 2000 frames, seed 1, 4.7 s a run. Read offline with
   ``g711.miss`` and ``g711.decode``, not as bench figures:
