@@ -4,6 +4,7 @@ and SNDR."""
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tools"))
 
@@ -41,11 +42,21 @@ else:
 
 # TONE SWEEP
 bench = build(run_dir, "tone_compile", "tone_tb")
+records = [os.path.join(run_dir, f"tone_{index}.txt") for index in range(len(LEVELS_DBM0))]
+
+
+def tone(index):
+    run(run_dir, f"tone_{index}", ["vvp", bench, f"+params={params_path}", f"+level_dbm0={LEVELS_DBM0[index]}",
+                                   f"+freq_hz={FREQUENCY_HZ}", f"+frames={FRAMES}", f"+seed={SEED + index}",
+                                   f"+out={records[index]}"])
+
+
+# The levels are independent runs, four at a time.
+with ThreadPoolExecutor(4) as pool:
+    for future in [pool.submit(tone, index) for index in range(len(LEVELS_DBM0))]:
+        future.result()
 results = {}
-for index, level in enumerate(LEVELS_DBM0):
-    record = os.path.join(run_dir, f"tone_{index}.txt")
-    run(run_dir, f"tone_{index}", ["vvp", bench, f"+params={params_path}", f"+level_dbm0={level}",
-                          f"+freq_hz={FREQUENCY_HZ}", f"+frames={FRAMES}", f"+seed={SEED + index}", f"+out={record}"])
+for level, record in zip(LEVELS_DBM0, records):
     try:
         units, characters = gain.read_record(record, FRAMES)
         results[float(level)] = gain.measure(units, characters, FREQUENCY_HZ)

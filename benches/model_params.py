@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from decks import header, read
 from frames import ROOT
@@ -360,14 +361,15 @@ def extract(target):
 
 def main():
     target = sys.argv[1] if len(sys.argv) > 1 else os.path.join(run_dir, "model.params")
-    capacitors = array()
-    on_top = loads()
-    taps = string()
-    offset = search("offset", 32, 0, 0.0, OFFSET_WINDOW_V)
-    below = search("trim_below", 31, 0, offset, WINDOW_V)
-    above = search("trim_above", 33, 0, offset, WINDOW_V)
-    half_in = search("half_lsb", 32, 1, offset, WINDOW_V)
-    held = pedestal()
+    # The block runs are independent but for the three narrow searches, which are
+    # centred on the offset; each group runs side by side, one ngspice a run.
+    with ThreadPoolExecutor(5) as pool:
+        first = [pool.submit(run) for run in (array, loads, string, pedestal,
+                                              lambda: search("offset", 32, 0, 0.0, OFFSET_WINDOW_V))]
+        capacitors, on_top, taps, held, offset = [future.result() for future in first]
+        second = [pool.submit(search, name, code, half, offset, WINDOW_V)
+                  for name, code, half in (("trim_below", 31, 0), ("trim_above", 33, 0), ("half_lsb", 32, 1))]
+        below, above, half_in = [future.result() for future in second]
 
     bottoms = sum(capacitors[f"c_{name}"] for name in BOTTOMS)
     array_top = capacitors["c_total"] - bottoms
