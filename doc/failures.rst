@@ -205,14 +205,35 @@ to 50 ps, and the worst gate to bulk of an off device is 1.9805 V, the supply
 plus 0.5 mV of overshoot. Both rows stay open in ``signoff/pending`` with the
 attempts that did not help.
 
-The open latch flips set at a clock edge (open)
------------------------------------------------
+The open latch flips set at a clock edge (open, a solver artifact)
+-----------------------------------------------------------------
 
 The drift bench on the eight seeds (``make drift-seeds``, 2026-12-21) failed on
 seed 7 held at 125 C at tt: ``top`` stayed at AGND through the first frame after
 the reset that loads the trim. The sampling switch's open latch flips set 2.5 ns
 into the clock input's falling edge five clocks after the reset's release, with
 its set input, its clear input and ``arm`` all steady, and it keeps the series
-switch open until both legs go off at the end of that frame. The same deck does
-it without device bypass too. The coupling path into the latch is not found and
-nothing is fixed yet; the case is open in ``signoff/pending``.
+switch open until both legs go off at the end of that frame.
+
+The run was repeated on commit 54dee5e (``signoff sim`` of the drift bench at tt,
+125 C, eight seeds; seed 7 failed again, frame 3's ``top`` 2.135 mV from its
+input), and its held deck was rerun alone with signoff's ngspice settings and
+the latch's nodes saved. Between two accepted time points 0.35 ns apart,
+``opened`` goes from 0.000 to 1.394 V and ``opened_n`` from 1.800 to 0.385 V,
+and the next points ring about the new state (1.892, 1.781, 1.801 V), while
+both supplies are ideal sources and the latch's inputs stay within 1 mV of
+vdd. With steady inputs and ideal rails nothing in the circuit can drive a
+cross-coupled latch across its threshold, so the jump is the solver's: most
+likely the Newton solution of that time point lands on the latch's other
+stable state, and since the latch's nodes carry only a few fF, the step's
+charge stays under the truncation-error floor (chgtol) and is accepted. Without
+device bypass the deck does the same one clock later (46.88 us instead of
+39.07 us, the same values at the same offsets from the edge). The full deck
+tracks, with only the two frames' real openings, at reltol 1e-4 and with
+Gear integration at reltol 3e-4; the option ``newtrunc`` changed nothing
+(the same 7316 time points). The benches' frame reader catches a stale
+``top`` and fails the run, so the artifact stops a run and does not pass as a
+figure. Gear took 1.37 times as long on the first 0.25 ms of the coder deck at
+tt (211 s against 154 s) and reltol 1e-4
+twice (the reltol study of the cal bench), against a CI already over its
+time, so neither is adopted yet; the case stays open in ``signoff/pending``.

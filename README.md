@@ -136,18 +136,17 @@ project's row on it holds only the nominal devices, and the seeds' levels in
 segment 0 stay within 0.159 mV of their G.711 positions, so the 0.8 mV limit
 holds there.
 In the drift seeds, the run of seed 7 held at 125 C failed its tracking check:
-`top` stayed at AGND (0.08 to 0.11 mV below it, drifting) through R0 to R7 of the
-first frame after the reset that loads the trim, while the input moved by 2 to
-3.8 mV. Its deck, rerun alone with signoff's ngspice settings and more nodes
-saved, shows why: the sampling switch's open latch flips set 2.5 ns into the
-clock input's falling edge five clocks after the reset's release, while its set
-input (`set_n`) and its clear input (`tracking`) both stay high and `arm` is
-low, so something couples into the latch rather than driving it. It holds the series switch open until both legs go off at the end of
-the first frame. Without device bypass it does the same. Rerun without
-signoff's compatibility settings the deck tracks, which is how an earlier rerun
-here missed it. With a calibration in place of the loaded trim, the same latch
-would hold `top` through the trim votes. The cause inside the latch is not found
-yet; the case is open in `signoff/pending` (row drift_seed7_hot).
+`top` stayed at AGND through R0 to R7 of the first frame after the reset that
+loads the trim, while the input moved by 2 to 3.8 mV. It fails again on commit
+54dee5e. Its deck, rerun alone with signoff's ngspice settings and the latch's
+nodes saved, shows the sampling switch's open latch jumping to its set state
+between two time points 0.35 ns apart, 2.5 ns into a falling clock edge, while
+both rails are ideal and its inputs stay within 1 mV of vdd: nothing in the
+circuit drives it, so the jump is the solver's (`doc/failures.rst`). The full
+deck tracks at reltol 1e-4 and with Gear integration; neither is adopted, as
+each would lengthen a CI already over its time, and the case stays open in
+`signoff/pending` (row drift_seed7_hot). The frame reader fails such a run, so
+the artifact cannot pass as a figure.
 The worst coder figure at tt, 0.294, is an input of 147.8 units coded one step
 low, 0.24 mV outside its code's ideal interval and within the 0.8 mV allowance. Both missed rows are project rows on the
 sampling switch's device voltages, open in `signoff/pending` with their attempts.
