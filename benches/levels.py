@@ -19,27 +19,20 @@ import levels
 FIRST_MOVE_V = 0.256e-3
 LOADED_READY_EDGE = 24
 SETTLE_MARGIN_S = 50e-9
-FORCED_DECKS = 2
+FORCED_FRAMES = 16
 
 run_dir = os.environ["SIGNOFF_DIR"]
 vdd = float(os.environ["SIGNOFF_VDD"])
 
 # DAC OUTPUT AT EACH FORCED CODE
-# The forced frames are shared between two decks that run side by side, beside
-# the offset search and the model's block runs, since no frame depends on
-# another: each deck loads the trim, waits for ready and steps its segments. The
-# trim is loaded at its reset code, since the array's levels do not depend on it.
-all_frames = list(frame_codes())
-shares = [range(part * len(all_frames) // FORCED_DECKS, (part + 1) * len(all_frames) // FORCED_DECKS)
-          for part in range(FORCED_DECKS)]
-forced = []
-for part, frames in enumerate(shares):
-    body = "\n".join([re.sub(r"^rovr.*$|^roc\d.*$", "", pins(32), flags=re.M),
-                      sources(LOADED_READY_EDGE, frames), "bsig vin_s 0 v=v(agnd)"])
-    stop = (LOADED_READY_EDGE + 16 * len(frames) + 0.5) * CLOCK_S
-    forced.append(start(f"forced{part}", deck(f"dromu levels: forced codes, frames {frames.start} to {frames.stop - 1}",
-                                              header(), "dromu", body, stop, f"forced{part}.dat",
-                                              ["agnd", "xdut.top", "ready"])))
+# The longest run starts first, beside the offset search and the model's block
+# runs. The trim is loaded at its reset code, since the array's levels do not
+# depend on it.
+body = "\n".join([re.sub(r"^rovr.*$|^roc\d.*$", "", pins(32), flags=re.M),
+                  sources(LOADED_READY_EDGE), "bsig vin_s 0 v=v(agnd)"])
+stop = (LOADED_READY_EDGE + 16 * FORCED_FRAMES + 0.5) * CLOCK_S
+forced = start("forced", deck("dromu levels: forced codes", header(), "dromu", body, stop, "forced.dat",
+                              ["agnd", "xdut.top", "ready"]))
 
 # CALIBRATED OFFSET
 body = pins() + "\nvlevel level 0 dc 0\nbsig vin_s 0 v=v(agnd)+v(level)\n"
@@ -58,20 +51,18 @@ params_path = os.path.join(run_dir, "model.params")
 model_params.extract(params_path)
 
 # LEVEL RECORD
+trace = finish(forced)
 records = []
 first_steps = []
-for frames, started in zip(shares, forced):
-    trace = finish(started)
-    for frame, index in enumerate(frames):
-        positive, segment = all_frames[index]
-        for step in range(SLOTS):
-            if segment == 0 and step == 0:
-                continue
-            when = slot_end(LOADED_READY_EDGE, frame, step) * CLOCK_S - SETTLE_MARGIN_S
-            shift_mv = (value_at(trace, "v(agnd)", when) - value_at(trace, "v(xdut.top)", when)) * 1e3
-            records.append(f"{'+' if positive else '-'} {segment} {step} {shift_mv + offset_mv:.5f}")
-            if segment == 0 and step == 1:
-                first_steps.append(shift_mv if positive else -shift_mv)
+for frame, (positive, segment) in enumerate(frame_codes()):
+    for step in range(SLOTS):
+        if segment == 0 and step == 0:
+            continue
+        when = slot_end(LOADED_READY_EDGE, frame, step) * CLOCK_S - SETTLE_MARGIN_S
+        shift_mv = (value_at(trace, "v(agnd)", when) - value_at(trace, "v(xdut.top)", when)) * 1e3
+        records.append(f"{'+' if positive else '-'} {segment} {step} {shift_mv + offset_mv:.5f}")
+        if segment == 0 and step == 1:
+            first_steps.append(shift_mv if positive else -shift_mv)
 
 # The DAC's own first step, from the sign boundary, averaged over the two
 # polarities so that a shift common to both (offset, pedestal) drops out.

@@ -1,7 +1,5 @@
 """Forced-code frames for the levels bench: one a segment and polarity, with
-that segment's 16 codes stepped through one hold, F8 to F15. The frames may be
-shared among decks that run side by side; each deck counts its own frames from
-its ready edge."""
+that segment's 16 codes stepped through one hold, F8 to F15."""
 
 SLOTS = 16
 RISE_S = 5e-9
@@ -22,16 +20,13 @@ def slot_end(ready_edge, frame, step):
     return ready_edge + 16 * frame + 9 + 7 * (step + 1) / SLOTS
 
 
-def sources(ready_edge, frames=None):
-    """PWL sources for ovr_en and ovr_code, forcing the given frames of
-    frame_codes() (all by default) one after another from ready."""
-    codes = list(frame_codes())
-    chosen = [codes[index] for index in (range(len(codes)) if frames is None else frames)]
+def sources(ready_edge):
+    """PWL sources for ovr_en and ovr_code, forcing every frame after ready."""
     lines = ["vovr ovr_en 0 {vdd}"]
     for bit in range(7, -1, -1):
         points = ["0 0"]
         level = "0"
-        for frame, (positive, segment) in enumerate(chosen):
+        for frame, (positive, segment) in enumerate(frame_codes()):
             for step in range(SLOTS):
                 new = "{vdd}" if character(positive, segment, step) >> bit & 1 else "0"
                 if new == level:
