@@ -175,8 +175,9 @@ logic in Icarus, or from the routed controller. A row that is not met stays in
 shown under tt; the flow times the controller at the kit's own slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners (``doc/flow.rst``).
 
-The figures come from ``.ci/run`` on a fresh clone of commit ebd339d on
-2026-12-21 (08:38 to 09:32 UTC), which ended SIGNOFF OPEN for
+The figures come from ``.ci/run`` on a fresh clone of commit 580752b on
+2026-12-21 (14:08 to 15:04 UTC; the run of commit ebd339d, 08:38 to 09:32 UTC,
+gave the same table of rows), which ended SIGNOFF OPEN for
 ``signoff/dromu.toml`` (33 of 35 rows met, the two missed ones being the sampling
 switch's device voltages) and SIGNOFF PASS for ``signoff/cap_array.toml``.
 

@@ -80,6 +80,22 @@ showed what it costs elsewhere: the AGND loop bench's kick settled to 20 uV in
 tolerances, some 0.27 mV on a node near VDD/2, which is too coarse for a
 microvolt settling figure. It is now set in the cal and drift benches only.
 
+A fifth round (2026-12-21) found no solver setting that keeps the figures.
+Raising chgtol to 1e-13 took 0.61 of the time of a whole-coder run, but on the
+cal bench at two seeds a corner it moved the offset at the reset code by up to
+3.6 mV and the trim by up to 20 codes, so the comparator's decision depends on the
+truncation error of its small nodes, which chgtol sets. Gear integration took 1.37
+times as long, a limit on Newton iterations (itl4) changed no time point, bypass
+in the coder bench changed one of its 16 codes at tt, and two segments in one
+hold of the levels bench moved the first level by 0.16 units. Running the
+levels bench's forced frames in two decks and the model bench's block runs side
+by side made the CI slower, 65 minutes: signoff already keeps eight runs going,
+so the extra processes only slowed the whole-coder runs that end it, to about
+40 minutes. With the second levels deck taken out again the CI took 56 minutes,
+the faults 3 of them instead of 7. The rows need some 350 CPU-minutes of ngspice
+(an estimate from the runs' times), so only a faster clock of simulation can
+bring the CI to 30 minutes; the row stays open in ``signoff/pending``.
+
 Input read at the pin instead of the source
 -------------------------------------------
 

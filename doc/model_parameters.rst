@@ -105,7 +105,8 @@ Across the corners
 ------------------
 
 The model and levels benches of ``.ci/run`` on commit ebd339d (2026-12-21),
-nominal devices:
+nominal devices; the run on commit 580752b, whose model bench runs its block
+runs side by side, gave the same figures:
 
 .. list-table::
    :header-rows: 1

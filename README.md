@@ -77,7 +77,8 @@ Icarus with parameters from block runs at the same corner, the logic rows from
 Icarus, and the flow rows from the routed controller. Unless a row says
 otherwise, a figure is the worst over the typical, slow_cold (ss, 1.62 V, -40 C)
 and fast_hot (ff, 1.98 V, 125 C) corners, from `.ci/run` on a fresh clone of
-commit ebd339d with an empty HOME (2026-12-21, 08:38 to 09:32 UTC), whose
+commit 580752b with an empty HOME (2026-12-21, 14:08 to 15:04 UTC; the run of
+commit ebd339d, 08:38 to 09:32 UTC, gave the same table of rows), whose
 `signoff run signoff/dromu.toml` ended SIGNOFF OPEN (33 of 35 rows met, faults
 passed) and `signoff run signoff/cap_array.toml` SIGNOFF PASS. The datasheet
 (`doc/datasheet.rst`) gives every row at each corner with its margin.
@@ -150,8 +151,8 @@ the artifact cannot pass as a figure.
 The worst coder figure at tt, 0.294, is an input of 147.8 units coded one step
 low, 0.24 mV outside its code's ideal interval and within the 0.8 mV allowance. Both missed rows are project rows on the
 sampling switch's device voltages, open in `signoff/pending` with their attempts.
-The whole `.ci/run` took 54 minutes on 8 cores against the 30-minute aim
-(`signoff/pending`, row ci_time). At the
+The whole `.ci/run` took 56 minutes (3340 s) on 8 cores against the 30-minute
+aim, 54 minutes on commit ebd339d (`signoff/pending`, row ci_time). At the
 crossings of the ranges (ss at 1.62 V and -40 C, ff at 1.62 V and 125 C, and both
 process corners with the passives crossed) every block keeps working and no row
 that holds at the sign-off corners misses (`doc/crossings.rst`, nominal devices).
