@@ -247,9 +247,10 @@ device bypass the deck does the same one clock later (46.88 us instead of
 39.07 us, the same values at the same offsets from the edge). The full deck
 tracks, with only the two frames' real openings, at reltol 1e-4 and with
 Gear integration at reltol 3e-4; the option ``newtrunc`` changed nothing
-(the same 7316 time points). The benches' frame reader catches a stale
-``top`` and fails the run, so the artifact stops a run and does not pass as a
-figure. Gear took 1.37 times as long on the first 0.25 ms of the coder deck at
+(the same 7316 time points). The benches' frame reader fails a run whose
+``top`` is stale before a sample, so this case stopped its run rather than
+passing as a figure; a flip at another moment, for instance during the trim
+votes, would not be caught that way. Gear took 1.37 times as long on the first 0.25 ms of the coder deck at
 tt (211 s against 154 s) and reltol 1e-4
 twice (the reltol study of the cal bench), against a CI already over its
 time, so neither is adopted yet; the case stays open in ``signoff/pending``.

@@ -146,8 +146,9 @@ both rails are ideal and its inputs stay within 1 mV of vdd: nothing in the
 circuit drives it, so the jump is the solver's (`doc/failures.rst`). The full
 deck tracks at reltol 1e-4 and with Gear integration; neither is adopted, as
 each would lengthen a CI already over its time, and the case stays open in
-`signoff/pending` (row drift_seed7_hot). The frame reader fails such a run, so
-the artifact cannot pass as a figure.
+`signoff/pending` (row drift_seed7_hot). The frame reader fails a run whose
+`top` is stale before a sample, so this case stopped its run rather than
+passing as a figure.
 The worst coder figure at tt, 0.294, is an input of 147.8 units coded one step
 low, 0.24 mV outside its code's ideal interval and within the 0.8 mV allowance. Both missed rows are project rows on the
 sampling switch's device voltages, open in `signoff/pending` with their attempts.
