@@ -250,7 +250,9 @@ Gear integration at reltol 3e-4; the option ``newtrunc`` changed nothing
 (the same 7316 time points). The benches' frame reader fails a run whose
 ``top`` is stale before a sample, so this case stopped its run rather than
 passing as a figure; a flip at another moment, for instance during the trim
-votes, would not be caught that way. Gear took 1.37 times as long on the first 0.25 ms of the coder deck at
+votes, would not be caught that way. The same bench with Gear in signoff's
+options (a study copy, tt, 125 C, eight seeds) tracked on every seed, with the
+same trim codes as the trapezoidal runs and offsets within 0.032 mV of them. Gear took 1.37 times as long on the first 0.25 ms of the coder deck at
 tt (211 s against 154 s) and reltol 1e-4
 twice (the reltol study of the cal bench), against a CI already over its
 time, so neither is adopted yet; the case stays open in ``signoff/pending``.
