@@ -85,14 +85,14 @@ Raising chgtol to 1e-13 took 0.61 of the time of a whole-coder run, but on the
 cal bench at two seeds a corner it moved the offset at the reset code by up to
 3.6 mV and the trim by up to 20 codes, so the comparator's decision depends on the
 truncation error of its small nodes, which chgtol sets. Gear integration took 1.37
-times as long, a limit on Newton iterations (itl4) changed no time point, bypass
+times as long on the same coder deck, a limit on Newton iterations (itl4) changed no time point, bypass
 in the coder bench changed one of its 16 codes at tt, and two segments in one
 hold of the levels bench moved the first level by 0.16 units. Running the
 levels bench's forced frames in two decks and the model bench's block runs side
 by side made the CI slower, 65 minutes: signoff already keeps eight runs going,
 so the extra processes only slowed the whole-coder runs that end it, to about
 40 minutes. With the second levels deck taken out again the CI took 56 minutes,
-the faults 3 of them instead of 7. The rows need some 350 CPU-minutes of ngspice
+of which the planted faults took 3 instead of 7. The rows need some 350 CPU-minutes of ngspice
 (an estimate from the runs' times), so only a faster clock of simulation can
 bring the CI to 30 minutes; the row stays open in ``signoff/pending``.
 
@@ -252,7 +252,8 @@ Gear integration at reltol 3e-4; the option ``newtrunc`` changed nothing
 passing as a figure; a flip at another moment, for instance during the trim
 votes, would not be caught that way. The same bench with Gear in signoff's
 options (a study copy, tt, 125 C, eight seeds) tracked on every seed, with the
-same trim codes as the trapezoidal runs and offsets within 0.032 mV of them. Gear took 1.37 times as long on the first 0.25 ms of the coder deck at
-tt (211 s against 154 s) and reltol 1e-4
-twice (the reltol study of the cal bench), against a CI already over its
-time, so neither is adopted yet; the case stays open in ``signoff/pending``.
+same trim codes as the trapezoidal runs and offsets within 0.032 mV of them.
+Gear took 1.37 times as long on the first 0.25 ms of the coder deck at tt (211 s
+against 154 s) and reltol 1e-4 twice as long (the reltol study of the cal
+bench), against a CI already over its time, so neither is adopted yet; the case
+stays open in ``signoff/pending``.
