@@ -1,28 +1,31 @@
-// Controller with one input vector and two 32-bit output words, as d_cosim and vlnggen want it.
+// Controller with one input vector and three output words, as d_cosim and vlnggen want it.
 module dromu_cosim (
-  input  [18:0] in_vec,
-  output [29:0] out_hi,
-  output [31:0] out_lo
+  input  [20:0] in_vec,
+  output [21:0] out_a,
+  output [20:0] out_b,
+  output [20:0] out_c
 );
 
-  // vlnggen's shim shifts a 32-bit int, so no port may be wider than 32 bits
-  wire [61:0] out_vec;
+  // vlnggen's shim shifts a 32-bit int, so every port stays below 32 bits; the
+  // words are named in the order in which it concatenates them
+  wire [63:0] out_vec;
 
-  assign out_hi = out_vec[61:32];
-  assign out_lo = out_vec[31:0];
+  assign out_a = out_vec[63:42];
+  assign out_b = out_vec[41:21];
+  assign out_c = out_vec[20:0];
 
   dromu_ctrl ctrl (
-    .rst_n    (in_vec[18]),
-    .clk      (in_vec[17]),
-    .cmp      (in_vec[16]),
-    .ovr_en   (in_vec[15]),
-    .ovr_code (in_vec[14:7]),
-    .trim_ld  (in_vec[6]),
-    .trim_in  (in_vec[5:0]),
-    .code     (out_vec[61:54]),
-    .valid    (out_vec[53]),
-    .ready    (out_vec[52]),
-    .trim     (out_vec[51:46]),
+    .rst_n    (in_vec[20]),
+    .clk      (in_vec[19]),
+    .cmp      (in_vec[18]),
+    .ovr_en   (in_vec[17]),
+    .ovr_code (in_vec[16:9]),
+    .trim_ld  (in_vec[8]),
+    .trim_in  (in_vec[7:0]),
+    .code     (out_vec[63:56]),
+    .valid    (out_vec[55]),
+    .ready    (out_vec[54]),
+    .trim     (out_vec[53:46]),
     .half_lsb (out_vec[45]),
     .trk_vin  (out_vec[44]),
     .trk_agnd (out_vec[43]),

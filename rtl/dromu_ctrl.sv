@@ -6,11 +6,11 @@ module dromu_ctrl (
   input  logic        ovr_en,
   input  logic [7:0]  ovr_code,
   input  logic        trim_ld,
-  input  logic [5:0]  trim_in,
+  input  logic [7:0]  trim_in,
   output logic [7:0]  code,
   output logic        valid,
   output logic        ready,
-  output logic [5:0]  trim,
+  output logic [7:0]  trim,
   output logic        half_lsb,
   output logic        trk_vin,
   output logic        trk_agnd,
@@ -22,7 +22,23 @@ module dromu_ctrl (
 );
 
   localparam int WAIT_CLOCKS = 22;  // plus two in the reset synchronizer
-  localparam int VOTES = 13;
+  localparam logic [7:0] TRIM_RESET = 8'd128;
+
+  // Votes a trim bit, 78 in all. A wrong upper bit needs an offset within the
+  // noise of its threshold, where it costs no more than the noise, so the upper
+  // bits take fewer votes than the lower ones.
+  function automatic logic [3:0] votes_for(logic [2:0] bit_index);
+    unique case (bit_index)
+      3'd7:    return 4'd5;
+      3'd6:    return 4'd7;
+      3'd5:    return 4'd7;
+      3'd4:    return 4'd9;
+      3'd3:    return 4'd11;
+      3'd2:    return 4'd11;
+      3'd1:    return 4'd13;
+      default: return 4'd15;
+    endcase
+  endfunction
 
   typedef enum logic [1:0] {S_WAIT, S_CAL, S_RUN} state_t;
 
@@ -50,21 +66,23 @@ module dromu_ctrl (
   logic       run;
   logic       keep;
   logic [3:0] votes_now;
+  logic [3:0] votes;
   logic [2:0] trial_bit;
 
   assign run       = (state == S_RUN);
   assign keep      = (cmp == sign_q);
   assign votes_now = ones + {3'b000, cmp};
+  assign votes     = votes_for(cal_bit);
   assign trial_bit = 3'(15 - phase);
 
   always_ff @(negedge clk or negedge rst_q_n) begin
     if (!rst_q_n) begin
       state      <= S_WAIT;
       wait_count <= '0;
-      cal_bit    <= 3'd5;
+      cal_bit    <= 3'd7;
       vote_count <= '0;
       ones       <= '0;
-      trim       <= 6'd32;
+      trim       <= TRIM_RESET;
       half_lsb   <= 1'b0;
       ready      <= 1'b0;
       phase      <= '0;
@@ -86,18 +104,18 @@ module dromu_ctrl (
               ready    <= 1'b1;
               state    <= S_RUN;
             end else begin
-              trim  <= 6'd32;
+              trim  <= TRIM_RESET;
               state <= S_CAL;
             end
           end
         end
 
-        // TRIM SEARCH, MSB FIRST, MAJORITY OF 13 VOTES A BIT
+        // TRIM SEARCH, MSB FIRST, MAJORITY VOTE A BIT
         S_CAL: begin
-          if (vote_count == 4'(VOTES - 1)) begin
+          if (vote_count == votes - 4'd1) begin
             vote_count <= '0;
             ones       <= '0;
-            if (votes_now > 4'(VOTES / 2)) trim[cal_bit] <= 1'b0;
+            if (votes_now > votes >> 1) trim[cal_bit] <= 1'b0;
             if (cal_bit == 3'd0) begin
               half_lsb <= 1'b1;
               ready    <= 1'b1;
