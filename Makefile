@@ -9,7 +9,7 @@ all: cosim spice layout model
 
 # CONTROLLER FOR D_COSIM
 $(COSIM): rtl/dromu_cosim.v $(RTL)
-	mkdir -p build/cosim && rm -rf build/cosim/dromu_cosim_obj_dir
+	mkdir -p build/cosim && rm -rf build/cosim/dromu_cosim_obj_dir $@
 	cd build/cosim && ngspice -b -- $(VLNGGEN) -sv ../../rtl/dromu_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
 	test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
 

@@ -10,8 +10,11 @@ dromu bias: trim reference loop gain with the coder's loads
 vsupply vdd 0 {vdd}
 vrefsrc vref_s 0 {vref}
 rref vref_s vref 100
-vtrim5 trim_hi 0 {vdd}
-rtrim5 trim_hi trim5 1k
+vtrim8 trim_hi 0 {vdd}
+rtrim8 trim_hi trim8 1k
+rtrim7 trim7 0 1k
+rtrim6 trim6 0 1k
+rtrim5 trim5 0 1k
 rtrim4 trim4 0 1k
 rtrim3 trim3 0 1k
 rtrim2 trim2 0 1k
@@ -26,7 +29,7 @@ xbias vref ntail itrim iamp vdd 0 bias
 xagnd agnd iamp vdd 0 agnd_buffer
 cagnd agnd 0 50p
 ragnd agnd 0 100k
-xcmp top agnd ck cmp decided trim5 trim4 trim3 trim2 trim1 trim0 half ntail itrim vdd 0
+xcmp top agnd ck cmp decided trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 half ntail itrim vdd 0
 + comparator
 rtop top agnd 10k
 
@@ -44,7 +47,7 @@ vtest test 0 dc 0 ac 1
 xagnd_b agnd_b iamp_b vdd 0 agnd_buffer
 cagnd_b agnd_b 0 50p
 ragnd_b agnd_b 0 100k
-xcmp_b top_b agnd_b ck cmp_b decided_b trim5 trim4 trim3 trim2 trim1 trim0 half ntail_b
+xcmp_b top_b agnd_b ck cmp_b decided_b trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 half ntail_b
 + itrim_b vdd 0 comparator
 rtop_b top_b agnd_b 10k
 

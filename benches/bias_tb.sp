@@ -25,7 +25,7 @@ vagnd agnd 0 pwl(0 0 20u {vdd/2})
 ragnd agnd inn 1k
 rin agnd inp 1k
 carray inp 0 8p
-xdut inp inn 0 out decided vddcomp 0 0 0 0 0 0 ntail itrim vddcomp 0 comparator
+xdut inp inn 0 out decided vddcomp 0 0 0 0 0 0 0 0 0 ntail itrim vddcomp 0 comparator
 cout out 0 5f
 cdecided decided 0 5f
 

@@ -3,12 +3,12 @@ dromu cal: offset at the reset trim code, then start-up calibration and a search
 .include benches/cal_core.spice
 .include benches/harness.spice
 .include benches/pins_idle.spice
-xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti5 ti4 ti3 ti2
-+ ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
+xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti8 ti7 ti6 ti5
++ ti4 ti3 ti2 ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t8 t7 t6 t5 t4 t3 t2 t1 t0
 + vdd 0 dromu_cal
 
 * SUPPLY AND RESETS
-* The first reset loads trim code 32 for the search at the reset code (trim_ld
+* The first reset loads trim code 256 for the search at the reset code (trim_ld
 * also switches the half-LSB cell in), the second one, after that search, starts
 * the calibration.
 .param second_reset={32.25*tclk}
@@ -17,7 +17,7 @@ vrst rst_s 0 pwl(0 {vdd} 0.1u {vdd} 0.105u 0 1u 0 1.005u {vdd} {second_reset} {v
 + {second_reset+5n} 0 {second_reset+1u} 0 {second_reset+1.005u} {vdd})
 rrst rst_s rst_n 1k
 vtld trim_ld 0 pwl(0 {vdd} {second_reset} {vdd} {second_reset+5n} 0)
-vti5 ti5 0 {vdd}
+vti8 ti8 0 {vdd}
 
 vlevel level 0 dc 0
 bsig vin_s 0 v=v(agnd)+v(level)
@@ -28,7 +28,7 @@ bsig vin_s 0 v=v(agnd)+v(level)
 
 .control
 set num_threads=1
-save xdut.xsample.series_off xdut.top xdut.cmp vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
+save xdut.xsample.series_off xdut.top xdut.cmp vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready t8 t7 t6 t5 t4 t3 t2 t1 t0
 let tclk = 7.8125e-6
 
 * STOPS
@@ -92,6 +92,6 @@ end
 
 set wr_singlescale
 set wr_vecnames
-wrdata cal.dat v(xdut.xsample.series_off) v(xdut.top) v(xdut.cmp) v(vin_s) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+wrdata cal.dat v(xdut.xsample.series_off) v(xdut.top) v(xdut.cmp) v(vin_s) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 .endc
 .end

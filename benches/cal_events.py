@@ -16,7 +16,7 @@ LOADED_READY_EDGE = 24
 OPENING_S = 0.6e-6
 CUT_AFTER_OPENING_S = 0.8e-6
 PRELOAD_V = 0.3
-TRIM_PINS = ["t5", "t4", "t3", "t2", "t1", "t0"]
+TRIM_PINS = ["t8", "t7", "t6", "t5", "t4", "t3", "t2", "t1", "t0"]
 CODE_PINS = [f"code{bit}" for bit in range(7, -1, -1)]
 
 case = sys.argv[1] if len(sys.argv) == 2 else ""
@@ -47,7 +47,7 @@ elif case == "reset":
     ])
     # trim loaded for the frames before the reset, calibration after it
     static = re.sub(r"^vtld .*$", f"vtld trim_ld 0 pwl(0 {{vdd}} {cut:.9g} {{vdd}} {cut + 5e-9:.9g} 0)",
-                    pins(32), flags=re.M)
+                    pins(256), flags=re.M)
     body = "\n".join([static, "vlevel level 0 dc 0",
                       f"vpreload preload 0 pwl(0 {PRELOAD_V} {cut:.9g} {PRELOAD_V} {cut + 1e-6:.9g} 0)",
                       "bsig vin_s 0 v=v(agnd)+v(level)+v(preload)"])
@@ -67,7 +67,7 @@ trace = simulate(case, deck(f"dromu calibration after {case.replace('_', ' ')}",
 calibrated = (ready + 1) * CLOCK_S
 if value_at(trace, "v(ready)", calibrated) < vdd / 2:
     sys.exit("ready did not rise 102 clocks after the reset's release")
-trim = sum((value_at(trace, f"v({pin})", calibrated) > vdd / 2) << (5 - i) for i, pin in enumerate(TRIM_PINS))
+trim = sum((value_at(trace, f"v({pin})", calibrated) > vdd / 2) << (8 - i) for i, pin in enumerate(TRIM_PINS))
 print(f"trim_code = {trim}")
 offset, negative, positive = sign_toggle_mv(trace, vdd, ready)
 for millivolts in sorted(negative + positive):

@@ -14,13 +14,13 @@ vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
 raw, negative, positive = strobe_toggle_mv(trace, vdd, RAW_FIRST_EDGE, RAW_STROBES)
 for millivolts in sorted(negative + positive):
-    print(f"trim 32: input {millivolts:+.4f} mV: {'positive' if millivolts in positive else 'negative'}")
+    print(f"trim 256: input {millivolts:+.4f} mV: {'positive' if millivolts in positive else 'negative'}")
 if raw is None:
     sys.exit("at the reset code the decision did not toggle within the search range")
 print(f"offset_raw_mv = {raw:.4f}")
 
 end = trace["time"][-1]
-trim = sum((value_at(trace, f"v(t{bit})", end) > vdd / 2) << bit for bit in range(6))
+trim = sum((value_at(trace, f"v(t{bit})", end) > vdd / 2) << bit for bit in range(9))
 print(f"trim_code = {trim}")
 
 offset, negative, positive = sign_toggle_mv(trace, vdd, ready_edge(READY_EDGE, SECOND_RELEASE_S))

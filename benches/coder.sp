@@ -2,14 +2,14 @@ dromu coder: DC inputs in every segment of both polarities after calibration
 .include spice/dromu.spice
 .include benches/harness.spice
 .include benches/power_on.spice
-xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti5 ti4 ti3 ti2
-+ ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
+xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti8 ti7 ti6 ti5
++ ti4 ti3 ti2 ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t8 t7 t6 t5 t4 t3 t2 t1 t0
 + vdd 0 dromu
 .include benches/pins_idle.spice
 
 * one input a frame, changed just after each sample is held; from the ninth
 * frame on, 1.7 % below the top decision level of segments 4 to 7, where the
-* top plate's attenuation shows first
+* top plate's attenuation shows first, and zero input in the last four
 vlevel level 0 pwl(
 + 0 0.000485354 {(110.5+16*0)*tclk} 0.000485354
 + {(110.5+16*0)*tclk+1u} -0.000691261 {(110.5+16*1)*tclk} -0.000691261
@@ -26,13 +26,14 @@ vlevel level 0 pwl(
 + {(110.5+16*11)*tclk+1u} 0.284454 {(110.5+16*12)*tclk} 0.284454
 + {(110.5+16*12)*tclk+1u} -0.284454 {(110.5+16*13)*tclk} -0.284454
 + {(110.5+16*13)*tclk+1u} 0.571294 {(110.5+16*14)*tclk} 0.571294
-+ {(110.5+16*14)*tclk+1u} -0.571294)
++ {(110.5+16*14)*tclk+1u} -0.571294 {(110.5+16*15)*tclk} -0.571294
++ {(110.5+16*15)*tclk+1u} 0)
 bsig vin_s 0 v=v(agnd)+v(level)
 
 .control
 set num_threads=1
 save xdut.xsample.series_off xdut.top vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready vdd#branch
-tran 20n 2.81m 0 1u
+tran 20n 3.31m 0 1u
 meas tran idd avg vdd#branch from=0.85m to=2.8m
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"

@@ -38,9 +38,12 @@ rck ckdrive ck 300
 
 * TRIM CODE
 * Static levels stand in for the controller's bridges. vcode holds the code as a number.
-vcode code 0 32
+vcode code 0 256
 vhalf half_lsb 0 0
-btrim5 trim5 0 v={vdd}*floor(v(code)/32 + 0.001)
+btrim8 trim8 0 v={vdd}*floor(v(code)/256 + 0.001)
+btrim7 trim7 0 v={vdd}*(floor(v(code)/128 + 0.001) - 2*floor(v(code)/256 + 0.001))
+btrim6 trim6 0 v={vdd}*(floor(v(code)/64 + 0.001) - 2*floor(v(code)/128 + 0.001))
+btrim5 trim5 0 v={vdd}*(floor(v(code)/32 + 0.001) - 2*floor(v(code)/64 + 0.001))
 btrim4 trim4 0 v={vdd}*(floor(v(code)/16 + 0.001) - 2*floor(v(code)/32 + 0.001))
 btrim3 trim3 0 v={vdd}*(floor(v(code)/8 + 0.001) - 2*floor(v(code)/16 + 0.001))
 btrim2 trim2 0 v={vdd}*(floor(v(code)/4 + 0.001) - 2*floor(v(code)/8 + 0.001))
@@ -48,7 +51,7 @@ btrim1 trim1 0 v={vdd}*(floor(v(code)/2 + 0.001) - 2*floor(v(code)/4 + 0.001))
 btrim0 trim0 0 v={vdd}*(floor(v(code) + 0.001) - 2*floor(v(code)/2 + 0.001))
 
 * COMPARATOR WITH ITS BRIDGE LOADS
-xdut inp_pin inn ck out decided trim5 trim4 trim3 trim2 trim1 trim0 half_lsb ntail itrim vddcomp 0 comparator
+xdut inp_pin inn ck out decided trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 half_lsb ntail itrim vddcomp 0 comparator
 cout out 0 5f
 cdecided decided 0 5f
 
@@ -68,7 +71,7 @@ let monotonic = -999
 let step_min_lsb = -999
 let step_max_lsb = -999
 let offset_t0_mv = -999
-let offset_t63_mv = -999
+let offset_t511_mv = -999
 let idd_bias_ua = -999
 let idd_comparator_ua = -999
 let iamp_ua = -999
@@ -111,13 +114,13 @@ let widths = vector(3)*0
 let widths[0] = 64e-6
 let widths[1] = 2e-3
 let widths[2] = 16e-3
-let codes[0] = 32
-let codes[1] = 32
+let codes[0] = 256
+let codes[1] = 256
 let halves[1] = 1
-let codes[2] = 24
-let codes[3] = 40
+let codes[2] = 192
+let codes[3] = 320
 let codes[4] = 0
-let codes[5] = 63
+let codes[5] = 511
 let shift = 0
 let i = 0
 repeat 6
@@ -178,18 +181,18 @@ end
 
 let offset_mv = offsets[0]
 let half_lsb_mv = offsets[0] - offsets[1]
-let trim_lsb_mv = (offsets[2] - offsets[3])/16
+let trim_lsb_mv = (offsets[2] - offsets[3])/128
 let offset_t0_mv = offsets[4]
-let offset_t63_mv = offsets[5]
+let offset_t511_mv = offsets[5]
 
-* TRIM OVER ALL 64 CODES
+* TRIM OVER ALL 512 CODES
 * The preamp output at zero input must rise with every code. Steps are in units of the mean step.
 alter vhalf dc = 0
 alter vin dc = 0
-dc vcode 0 63 1
+dc vcode 0 511 1
 let dout = v(xdut.pre_p) - v(xdut.pre_n)
-let mean_step = (dout[63] - dout[0])/63
-let steps = (dout[1,63] - dout[0,62])/mean_step
+let mean_step = (dout[511] - dout[0])/511
+let steps = (dout[1,511] - dout[0,510])/mean_step
 let step_min_lsb = vecmin(steps)
 let step_max_lsb = vecmax(steps)
 destroy all
@@ -198,10 +201,10 @@ if step_min_lsb > 0 and offsets[4] > offsets[2] and offsets[2] > offsets[0] and 
   let monotonic = 1
 end
 
-* CLOCKED RUN AT CODE 32
+* CLOCKED RUN AT CODE 256
 * Decisions at 8.0, 15.8, 23.6, 31.5 and 39.3 us: AGND -0.7 V, offset +0.1 mV, AGND +0.7 V,
 * offset -0.1 mV, offset +0.1 mV. Each small input follows a full swing in the low phase.
-alter vcode dc = 32
+alter vcode dc = 256
 let thr = offset_mv*1e-3
 alter vin dc = $&thr
 tran 40n 39.8u
@@ -261,7 +264,7 @@ let noise_uv = onoise_total/preamp_gain*1e6
 
 * FIGURES
 print offset_mv trim_lsb_mv half_lsb_mv idd_ua tdecide_ns noise_uv
-print monotonic step_min_lsb step_max_lsb offset_t0_mv offset_t63_mv
+print monotonic step_min_lsb step_max_lsb offset_t0_mv offset_t511_mv
 print idd_bias_ua idd_comparator_ua iamp_ua recovered kickback_uv kickback_5ns_uv
 print cin_ff cin_up_ff cin_down_ff preamp_gain wide_searches undecided
 .endc

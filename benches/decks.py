@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.p
 
 from frames import CLOCK_S, ROOT, SIGN_SEARCH_STROBES, load  # noqa: E402
 
-DUT = """xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti5 ti4 ti3 ti2
-+ ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
+DUT = """xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti8 ti7 ti6 ti5
++ ti4 ti3 ti2 ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t8 t7 t6 t5 t4 t3 t2 t1 t0
 + vdd 0 {top}"""
 
 
@@ -36,7 +36,7 @@ def pins(trim=None):
         return "\n".join(lines)
     lines = [line for line in lines if not re.match(r"r(tld|ti\d) ", line)]
     lines.append("vtld trim_ld 0 {vdd}")
-    lines += [f"vti{bit} ti{bit} 0 {'{vdd}' if trim >> bit & 1 else '0'}" for bit in range(5, -1, -1)]
+    lines += [f"vti{bit} ti{bit} 0 {'{vdd}' if trim >> bit & 1 else '0'}" for bit in range(8, -1, -1)]
     return "\n".join(lines)
 
 

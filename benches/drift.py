@@ -11,7 +11,7 @@ from frames import CLOCK_S, READY_EDGE, SIGN_SEARCH_CLOCKS, sign_toggle_mv, valu
 LOADED_READY_EDGE = 24     # trim_ld skips the search
 FIRST_MOVE_V = 2.048e-3    # range +-4.1 mV, 0.016 mV bracket
 CAL_TEMP = 25
-TRIM_PINS = ["t5", "t4", "t3", "t2", "t1", "t0"]
+TRIM_PINS = ["t8", "t7", "t6", "t5", "t4", "t3", "t2", "t1", "t0"]
 
 vdd = float(os.environ["SIGNOFF_VDD"])
 
@@ -22,7 +22,7 @@ trace = simulate("calibrate", deck("dromu drift: calibration at 25 C", header(CA
                                     body, stop, "calibrate.dat", ["ready"] + TRIM_PINS, bypass=True))
 if value_at(trace, "v(ready)", stop) < vdd / 2:
     sys.exit("calibration at 25 C did not finish")
-trim = sum((value_at(trace, f"v({pin})", stop) > vdd / 2) << (5 - i) for i, pin in enumerate(TRIM_PINS))
+trim = sum((value_at(trace, f"v({pin})", stop) > vdd / 2) << (8 - i) for i, pin in enumerate(TRIM_PINS))
 print(f"trim_code = {trim}")
 
 # TRIM HELD AT THE CORNER'S TEMPERATURE

@@ -28,7 +28,7 @@ vdd = float(os.environ["SIGNOFF_VDD"])
 # The longest run starts first, beside the offset search and the model's block
 # runs. The trim is loaded at its reset code, since the array's levels do not
 # depend on it.
-body = "\n".join([re.sub(r"^rovr.*$|^roc\d.*$", "", pins(32), flags=re.M),
+body = "\n".join([re.sub(r"^rovr.*$|^roc\d.*$", "", pins(256), flags=re.M),
                   sources(LOADED_READY_EDGE), "bsig vin_s 0 v=v(agnd)"])
 stop = (LOADED_READY_EDGE + 16 * FORCED_FRAMES + 0.5) * CLOCK_S
 forced = start("forced", deck("dromu levels: forced codes", header(), "dromu", body, stop, "forced.dat",
@@ -54,6 +54,7 @@ model_params.extract(params_path)
 trace = finish(forced)
 records = []
 first_steps = []
+first_levels = {}
 for frame, (positive, segment) in enumerate(frame_codes()):
     for step in range(SLOTS):
         if segment == 0 and step == 0:
@@ -63,10 +64,16 @@ for frame, (positive, segment) in enumerate(frame_codes()):
         records.append(f"{'+' if positive else '-'} {segment} {step} {shift_mv + offset_mv:.5f}")
         if segment == 0 and step == 1:
             first_steps.append(shift_mv if positive else -shift_mv)
+            first_levels[positive] = shift_mv + offset_mv if positive else -(shift_mv + offset_mv)
 
 # The DAC's own first step, from the sign boundary, averaged over the two
 # polarities so that a shift common to both (offset, pedestal) drops out.
 print(f"first_step_units = {g711.mv_to_units(sum(first_steps) / len(first_steps)):.4f}")
+
+# Each polarity's first level from zero input, offset included, which decides
+# whether zero input codes zero.
+print(f"first_positive_units = {g711.mv_to_units(first_levels[True]):.4f}")
+print(f"first_negative_units = {g711.mv_to_units(first_levels[False]):.4f}")
 
 record_path = os.path.join(run_dir, "levels.txt")
 with open(record_path, "w") as handle:

@@ -9,6 +9,9 @@ roc2 oc2 0 1k
 roc1 oc1 0 1k
 roc0 oc0 0 1k
 rtld trim_ld 0 1k
+rti8 ti8 0 1k
+rti7 ti7 0 1k
+rti6 ti6 0 1k
 rti5 ti5 0 1k
 rti4 ti4 0 1k
 rti3 ti3 0 1k

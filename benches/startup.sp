@@ -13,10 +13,13 @@ xbias vref ntail itrim iamp vdd 0 bias
 xagnd agnd iamp vdd 0 agnd_buffer
 cagnd agnd 0 50p
 ragnd agnd 0 100k
-xcmp top agnd ck cmp decided t5 t4 t3 t2 t1 t0 half ntail itrim vdd 0 comparator
+xcmp top agnd ck cmp decided t8 t7 t6 t5 t4 t3 t2 t1 t0 half ntail itrim vdd 0 comparator
 rtop top agnd 10k
 xclk clk ck vdd 0 clock_buffer
 rclk clk 0 1k
+rt8 t8 0 1k
+rt7 t7 0 1k
+rt6 t6 0 1k
 rt5 t5 0 1k
 rt4 t4 0 1k
 rt3 t3 0 1k

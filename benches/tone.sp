@@ -2,8 +2,8 @@ dromu tone: 810 Hz at -10 dBm0 through the whole coder
 .include spice/dromu.spice
 .include benches/harness.spice
 .include benches/power_on.spice
-xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti5 ti4 ti3 ti2
-+ ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t5 t4 t3 t2 t1 t0
+xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti8 ti7 ti6 ti5
++ ti4 ti3 ti2 ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t8 t7 t6 t5 t4 t3 t2 t1 t0
 + vdd 0 dromu
 .include benches/pins_idle.spice
 .param amp={0.6*10**(-3.17/20)*10**(-10/20)}

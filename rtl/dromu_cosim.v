@@ -1,31 +1,31 @@
 // Controller with one input vector and three output words, as d_cosim and vlnggen want it.
 module dromu_cosim (
-  input  [20:0] in_vec,
+  input  [21:0] in_vec,
   output [21:0] out_a,
-  output [20:0] out_b,
+  output [21:0] out_b,
   output [20:0] out_c
 );
 
   // vlnggen's shim shifts a 32-bit int, so every port stays below 32 bits; the
   // words are named in the order in which it concatenates them
-  wire [63:0] out_vec;
+  wire [64:0] out_vec;
 
-  assign out_a = out_vec[63:42];
-  assign out_b = out_vec[41:21];
+  assign out_a = out_vec[64:43];
+  assign out_b = out_vec[42:21];
   assign out_c = out_vec[20:0];
 
   dromu_ctrl ctrl (
-    .rst_n    (in_vec[20]),
-    .clk      (in_vec[19]),
-    .cmp      (in_vec[18]),
-    .ovr_en   (in_vec[17]),
-    .ovr_code (in_vec[16:9]),
-    .trim_ld  (in_vec[8]),
-    .trim_in  (in_vec[7:0]),
-    .code     (out_vec[63:56]),
-    .valid    (out_vec[55]),
-    .ready    (out_vec[54]),
-    .trim     (out_vec[53:46]),
+    .rst_n    (in_vec[21]),
+    .clk      (in_vec[20]),
+    .cmp      (in_vec[19]),
+    .ovr_en   (in_vec[18]),
+    .ovr_code (in_vec[17:10]),
+    .trim_ld  (in_vec[9]),
+    .trim_in  (in_vec[8:0]),
+    .code     (out_vec[64:57]),
+    .valid    (out_vec[56]),
+    .ready    (out_vec[55]),
+    .trim     (out_vec[54:46]),
     .half_lsb (out_vec[45]),
     .trk_vin  (out_vec[44]),
     .trk_agnd (out_vec[43]),

@@ -6,11 +6,11 @@ module dromu_ctrl (
   input  logic        ovr_en,
   input  logic [7:0]  ovr_code,
   input  logic        trim_ld,
-  input  logic [7:0]  trim_in,
+  input  logic [8:0]  trim_in,
   output logic [7:0]  code,
   output logic        valid,
   output logic        ready,
-  output logic [7:0]  trim,
+  output logic [8:0]  trim,
   output logic        half_lsb,
   output logic        trk_vin,
   output logic        trk_agnd,
@@ -22,20 +22,21 @@ module dromu_ctrl (
 );
 
   localparam int WAIT_CLOCKS = 22;  // plus two in the reset synchronizer
-  localparam logic [7:0] TRIM_RESET = 8'd128;
+  localparam logic [8:0] TRIM_RESET = 9'd256;
 
   // Votes a trim bit, 78 in all. A wrong upper bit needs an offset within the
   // noise of its threshold, where it costs no more than the noise, so the upper
-  // bits take fewer votes than the lower ones.
-  function automatic logic [3:0] votes_for(logic [2:0] bit_index);
+  // bits take fewer votes than the lower ones. A tie of the MSB's four keeps it.
+  function automatic logic [3:0] votes_for(logic [3:0] bit_index);
     unique case (bit_index)
-      3'd7:    return 4'd5;
-      3'd6:    return 4'd7;
-      3'd5:    return 4'd7;
-      3'd4:    return 4'd9;
-      3'd3:    return 4'd11;
-      3'd2:    return 4'd11;
-      3'd1:    return 4'd13;
+      4'd8:    return 4'd4;
+      4'd7:    return 4'd5;
+      4'd6:    return 4'd5;
+      4'd5:    return 4'd7;
+      4'd4:    return 4'd9;
+      4'd3:    return 4'd9;
+      4'd2:    return 4'd11;
+      4'd1:    return 4'd13;
       default: return 4'd15;
     endcase
   endfunction
@@ -55,7 +56,7 @@ module dromu_ctrl (
   // STATE
   state_t     state;
   logic [4:0] wait_count;
-  logic [2:0] cal_bit;
+  logic [3:0] cal_bit;
   logic [3:0] vote_count;
   logic [3:0] ones;
   logic [3:0] phase;
@@ -79,7 +80,7 @@ module dromu_ctrl (
     if (!rst_q_n) begin
       state      <= S_WAIT;
       wait_count <= '0;
-      cal_bit    <= 3'd7;
+      cal_bit    <= 4'd8;
       vote_count <= '0;
       ones       <= '0;
       trim       <= TRIM_RESET;
@@ -116,14 +117,14 @@ module dromu_ctrl (
             vote_count <= '0;
             ones       <= '0;
             if (votes_now > votes >> 1) trim[cal_bit] <= 1'b0;
-            if (cal_bit == 3'd0) begin
+            if (cal_bit == 4'd0) begin
               half_lsb <= 1'b1;
               ready    <= 1'b1;
               phase    <= '0;
               state    <= S_RUN;
             end else begin
-              trim[cal_bit - 3'd1] <= 1'b1;
-              cal_bit              <= cal_bit - 3'd1;
+              trim[cal_bit - 4'd1] <= 1'b1;
+              cal_bit              <= cal_bit - 4'd1;
             end
           end else begin
             vote_count <= vote_count + 4'd1;
