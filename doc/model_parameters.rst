@@ -27,7 +27,7 @@ Extraction
        buffer and clock buffer
      - ``top`` driven alone gives all of the array on it, and what the bottoms do
        not account for is its own parasitic. The switch (both legs off) and the
-       comparator (clock low, trim 32) are then driven through 1 kOhm without
+       comparator (clock low, trim 128) are then driven through 1 kOhm without
        the array, and their capacitance is added
    * - ``vref``, ``tap1`` to ``tap15``
      - operating point of the string with the nine bottom-plate switches on
@@ -39,9 +39,9 @@ Extraction
        buffer, clock buffer and the sampling switch tracking the input through
        1 kOhm
      - each probe is one decision from rest, bisected to 1 uV. The offset is the
-       toggle at trim 32 with the half-LSB cell out (window +-16 mV). Trim 31 and
-       33 and the half-LSB cell in are searched +-1 mV about it, and
-       ``trim_step`` is half the change from 31 to 33
+       toggle at trim 128 with the half-LSB cell out (window +-16 mV). Trim 127
+       and 129 and the half-LSB cell in are searched +-1 mV about it, and
+       ``trim_step`` is half the change from 127 to 129
    * - ``noise``
      - ``.noise`` of the preamp in the run of ``c_top``
      - output noise of the preamp from 100 Hz to 10 GHz over its gain at 1 kHz,
@@ -66,7 +66,8 @@ Values at the typical corner
 ----------------------------
 
 From ``signoff sim signoff/dromu.toml model --corner tt`` of 2026-12-21, extracted
-array and schematic blocks, nominal devices:
+array and schematic blocks, nominal devices, with the comparator's 6-bit trim of
+0.2 mV a code:
 
 .. list-table::
    :header-rows: 1
