@@ -16,7 +16,7 @@ BOTTOMS = ["b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "bb"]
 TAPS = range(1, 16)
 RUN_LIMIT_S = 300
 
-# Toggle searches: the offset over a wide window, then trim 127 and 129 and the
+# Toggle searches: the offset over a wide window, then trim 255 and 257 and the
 # half-LSB cell in a narrow one about it.
 OFFSET_WINDOW_V = 16e-3
 WINDOW_V = 1e-3
@@ -28,7 +28,7 @@ corner = os.environ.get("SIGNOFF_CORNER", "?")
 
 
 def trim_lines(code, half):
-    lines = [f"vt{bit} trim{bit} 0 dc {vdd if code >> bit & 1 else 0}" for bit in range(7, -1, -1)]
+    lines = [f"vt{bit} trim{bit} 0 dc {vdd if code >> bit & 1 else 0}" for bit in range(8, -1, -1)]
     return lines + [f"vhalf half_lsb 0 dc {vdd if half else 0}"]
 
 
@@ -41,7 +41,7 @@ xagnd agnd iamp vdd 0 agnd_buffer
 * SAMPLING SWITCH AND COMPARATOR
 * cmp and decided go to the controller's bridge inputs only.
 xsample vin agnd top trk_vin trk_agnd arm ck vdd 0 sample_switch
-xcmp top agnd ck cmp decided trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 half_lsb ntail itrim vdd 0 comparator
+xcmp top agnd ck cmp decided trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 half_lsb ntail itrim vdd 0 comparator
 ccmp cmp 0 5f
 cdecided decided 0 5f"""
 
@@ -112,7 +112,7 @@ def array():
 
 
 # LOADS ON TOP
-# The hold: both legs of the sampling switch off, ck low, trim at 128. top is
+# The hold: both legs of the sampling switch off, ck low, trim at 256. top is
 # driven through 1 kOhm and nothing else; the array is left out, so the current
 # charges only the switch and the comparator.
 #
@@ -150,7 +150,7 @@ def loads():
         "vtrk trk_vin 0 0",
         "vtrka trk_agnd 0 0",
         "varm arm 0 0",
-        *trim_lines(128, 0),
+        *trim_lines(256, 0),
     ])
     control = "\n".join([
         "op",
@@ -300,7 +300,7 @@ def pedestal():
         "vtrk trk_vin 0 pwl(0 0 0.2u 0 0.205u {vdd})",
         "vtrka trk_agnd 0 0",
         "varm arm 0 pwl(0 0 1u 0 1.005u {vdd} 7.8225u {vdd} 7.8275u 0)",
-        *trim_lines(128, 0),
+        *trim_lines(256, 0),
     ])
     control = "\n".join([
         f"let half = {vdd / 2}",
@@ -365,10 +365,10 @@ def main():
     # centred on the offset; each group runs side by side, one ngspice a run.
     with ThreadPoolExecutor(5) as pool:
         first = [pool.submit(run) for run in (array, loads, string, pedestal,
-                                              lambda: search("offset", 128, 0, 0.0, OFFSET_WINDOW_V))]
+                                              lambda: search("offset", 256, 0, 0.0, OFFSET_WINDOW_V))]
         capacitors, on_top, taps, held, offset = [future.result() for future in first]
         second = [pool.submit(search, name, code, half, offset, WINDOW_V)
-                  for name, code, half in (("trim_below", 127, 0), ("trim_above", 129, 0), ("half_lsb", 128, 1))]
+                  for name, code, half in (("trim_below", 255, 0), ("trim_above", 257, 0), ("half_lsb", 256, 1))]
         below, above, half_in = [future.result() for future in second]
 
     bottoms = sum(capacitors[f"c_{name}"] for name in BOTTOMS)

@@ -8,11 +8,11 @@ module dromu_model (
   input  logic       ovr_en,
   input  logic [7:0] ovr_code,
   input  logic       trim_ld,
-  input  logic [7:0] trim_in,
+  input  logic [8:0] trim_in,
   output logic [7:0] code,
   output logic       valid,
   output logic       ready,
-  output logic [7:0] trim
+  output logic [8:0] trim
 );
 
   localparam real OPEN_DELAY_NS = 600.0;  // the sampling switch's own delay cell after R7
@@ -151,7 +151,7 @@ module dromu_model (
   real threshold = 0.0;  // toggle input of top against AGND at the last strobe (V)
 
   function automatic real toggle_input();
-    return p.offset + p.trim_step * ($itor(trim) - 128.0) + (half_lsb === 1'b1 ? p.half_lsb : 0.0);
+    return p.offset + p.trim_step * ($itor(trim) - 256.0) + (half_lsb === 1'b1 ? p.half_lsb : 0.0);
   endfunction
 
   integer seed = 1;

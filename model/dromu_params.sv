@@ -8,7 +8,7 @@ module dromu_params;
   real c_bias;        // bias capacitor (F)
   real c_top;         // the rest of top to fixed potentials (F)
   real tap [0:16];    // string taps as fractions of vref
-  real offset;        // toggle input at trim 128, half-LSB cell out (V)
+  real offset;        // toggle input at trim 256, half-LSB cell out (V)
   real trim_step;     // toggle input change for one trim code up (V)
   real half_lsb;      // toggle input change with the half-LSB cell in (V)
   real noise;         // comparator input noise, rms (V)

@@ -14,7 +14,7 @@ module levels_tb;
   logic [7:0] code;
   logic       valid;
   logic       ready;
-  logic [7:0] trim;
+  logic [8:0] trim;
 
   dromu_model dut (
     .clk     (clk),
@@ -23,7 +23,7 @@ module levels_tb;
     .ovr_en  (1'b1),
     .ovr_code(ovr_code),
     .trim_ld (1'b0),
-    .trim_in (8'd0),
+    .trim_in (9'd0),
     .code    (code),
     .valid   (valid),
     .ready   (ready),

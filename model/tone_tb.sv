@@ -15,7 +15,7 @@ module tone_tb;
   logic [7:0] code;
   logic       valid;
   logic       ready;
-  logic [7:0] trim;
+  logic [8:0] trim;
 
   dromu_model dut (
     .clk     (clk),
@@ -24,7 +24,7 @@ module tone_tb;
     .ovr_en  (1'b0),
     .ovr_code(8'h00),
     .trim_ld (1'b0),
-    .trim_in (8'd0),
+    .trim_in (9'd0),
     .code    (code),
     .valid   (valid),
     .ready   (ready),

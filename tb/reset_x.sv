@@ -12,7 +12,7 @@ module reset_x;
   logic [7:0] code;
   logic       valid;
   logic       ready;
-  logic [7:0] trim;
+  logic [8:0] trim;
 
   dromu_model dut (
     .clk     (clk),
@@ -21,7 +21,7 @@ module reset_x;
     .ovr_en  (1'b0),
     .ovr_code(8'hFF),
     .trim_ld (1'b0),
-    .trim_in (8'd0),
+    .trim_in (9'd0),
     .code    (code),
     .valid   (valid),
     .ready   (ready),
@@ -53,7 +53,7 @@ module reset_x;
 
   // OUTPUT CHECK
   // Every output bit of the controller, as the model's array and switch see them.
-  localparam int WIDTH = 64;
+  localparam int WIDTH = 65;
 
   logic [WIDTH-1:0] outputs;
   logic [WIDTH-1:0] unknown = '0;
@@ -93,9 +93,9 @@ module reset_x;
   endtask
 
   function automatic string name(int bit_index);
-    if (bit_index >= 56) return $sformatf("code[%0d]", bit_index - 56);
-    if (bit_index == 55) return "valid";
-    if (bit_index == 54) return "ready";
+    if (bit_index >= 57) return $sformatf("code[%0d]", bit_index - 57);
+    if (bit_index == 56) return "valid";
+    if (bit_index == 55) return "ready";
     if (bit_index >= 46) return $sformatf("trim[%0d]", bit_index - 46);
     if (bit_index == 45) return "half_lsb";
     if (bit_index == 44) return "trk_vin";

@@ -17,11 +17,11 @@ module rtl_bench;
   logic       ovr_en = 1'b0;
   logic [7:0] ovr_code = 8'hFF;
   logic       trim_ld = 1'b0;
-  logic [7:0] trim_in = 8'd0;
+  logic [8:0] trim_in = 9'd0;
   logic [7:0] code;
   logic       valid;
   logic       ready;
-  logic [7:0] trim;
+  logic [8:0] trim;
 
   dromu_model dut (
     .clk     (clk),
@@ -281,14 +281,14 @@ module rtl_bench;
     skip = 1;
 
     // loaded trim: no calibration, ready at 24 clocks
-    loaded_trim = 180;
-    dut.p.offset = -(dut.p.trim_step * (loaded_trim - 128) + dut.p.half_lsb);
+    loaded_trim = 360;
+    dut.p.offset = -(dut.p.trim_step * (loaded_trim - 256) + dut.p.half_lsb);
     trim_ld = 1'b1;
     trim_in = loaded_trim;
     expected_ready = LOADED_READY_EDGE;
     #(CLOCK_NS * 3.3) reset_pulse(1000.0);
-    wait_ready("trim 180 loaded");
-    if (trim !== 8'(loaded_trim)) fail($sformatf("loaded trim %0d reads back as %0d", loaded_trim, trim));
+    wait_ready("trim 360 loaded");
+    if (trim !== 9'(loaded_trim)) fail($sformatf("loaded trim %0d reads back as %0d", loaded_trim, trim));
     sine(-10.0, 810.0, 200);
 
     if (dut.conflicts != 0) fail($sformatf("%0d strobes found a plate, the tap bus or the legs driven twice", dut.conflicts));

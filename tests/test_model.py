@@ -54,7 +54,7 @@ def ideal_mv(polarity, segment, step):
     ("params_missing.params", "'pedestal' is missing"),
     ("params_repeated.params", "'noise' is repeated"),
     ("params_unknown.params", "unknown name 'c_parasitic'"),
-    ("params_unparsable.params", "cannot read '-5.0e-5V'"),
+    ("params_unparsable.params", "cannot read '-2.9e-5V'"),
     ("params_empty.params", "expected 'name = value'"),
     ("no_such.params", "cannot open"),
 ])
@@ -86,9 +86,9 @@ def test_pedestal_lowers_every_level(benches, tmp_path):
 
 
 def test_offset_is_trimmed(benches, tmp_path):
-    # +1.17 mV against -0.05 mV a code: trim 151 leaves +0.02 mV, which every level carries
+    # +1.17 mV against -0.05 mV a code: trim 279 leaves +0.02 mV, which every level carries
     values, output = levels(benches, tmp_path, params(tmp_path, offset="1.17e-3"))
-    assert "trim 151," in output
+    assert "trim 279," in output
     for key in [("+", 0, 1), ("-", 0, 1), ("-", 7, 15)]:
         assert values[key] == pytest.approx(ideal_mv(*key) + 0.02, abs=2e-5)
 
