@@ -194,4 +194,10 @@ cwu6 u6 vss 2f
 cwitrim itrim vss 10f
 cwntail ntail vss 5f
 
+* SR LATCH HOLD
+* 14 fF on each node, about ten times its own, so that the solver's charge
+* tolerance cannot let the held decision jump between two time points.
+xholdq q vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xholdqb qb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+
 .ends comparator

@@ -109,6 +109,11 @@ xwindow_drive window_n window vdd vss sample_switch_inverter
 xset armed window set_n vdd vss sample_switch_nand
 xlatch opened_n set_n opened vdd vss sample_switch_nand
 xlatch_clear opened tracking opened_n vdd vss sample_switch_nand
+* Each latch node carries 14 fF, about ten times its own. A few fF holds less
+* charge than the solver's charge tolerance, and the latch was seen to jump
+* state between two time points with its inputs steady.
+xhold_opened opened vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 14 fF, over the latch
+xhold_opened_n opened_n vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 14 fF, over the latch
 xseries_on opened hold series_on vdd vss sample_switch_nor
 xseries_off series_on series_off vdd vss sample_switch_inverter
 
