@@ -3,7 +3,7 @@ COSIM   := build/cosim/dromu_cosim.so
 RTL     := rtl/dromu_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cosim spice layout model test signoff gain tone flow rtl-bench reset-x drift-seeds levels-seeds crossings clean
+.PHONY: all cosim spice layout model test signoff gain tone flow rtl-bench reset-x drift-seeds levels-seeds idle-seeds crossings clean
 
 all: cosim spice layout model
 
@@ -98,6 +98,11 @@ drift-seeds: all
 # The levels bench on the same eight mismatch seeds at the typical corner.
 levels-seeds: all
 	signoff sim signoff/dromu.toml levels --corner tt --samples 8 -j 8
+
+# The whole coder at zero input for six frames after its own calibration, on
+# the same eight seeds at the typical corner.
+idle-seeds: all
+	signoff sim benches/idle_seeds.toml idle --corner tt --samples 8 -j 8
 
 # Each block's shortest bench once at the crossings of the supply, temperature
 # and process ranges, nominal devices; figures are copied into doc/crossings.rst.

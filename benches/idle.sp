@@ -1,0 +1,20 @@
+dromu idle: zero input for six frames after calibration
+.include spice/dromu.spice
+.include benches/harness.spice
+.include benches/power_on.spice
+xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti8 ti7 ti6 ti5
++ ti4 ti3 ti2 ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t8 t7 t6 t5 t4 t3 t2 t1 t0
++ vdd 0 dromu
+.include benches/pins_idle.spice
+
+bsig vin_s 0 v=v(agnd)
+
+.control
+set num_threads=1
+save xdut.xsample.series_off xdut.top vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready
+tran 20n 1.56m 0 1u
+set wr_singlescale
+set wr_vecnames
+wrdata idle.dat v(xdut.xsample.series_off) v(xdut.top) v(vin_s) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)
+.endc
+.end
