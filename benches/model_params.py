@@ -16,11 +16,12 @@ BOTTOMS = ["b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "bb"]
 TAPS = range(1, 16)
 RUN_LIMIT_S = 300
 
-# Toggle searches: the offset over a wide window, then trim 255 and 257 and the
-# half-LSB cell in a narrow one about it.
+# Toggle searches: the offset over a wide window, then trim 240 and 272 and the
+# half-LSB cell in a narrow one about it. The step is the mean over those 32
+# codes, since a carry into the unit bits is only 0.6 of it.
 OFFSET_WINDOW_V = 16e-3
 WINDOW_V = 1e-3
-RESOLUTION_V = 1e-6
+RESOLUTION_V = 0.25e-6
 
 run_dir = os.environ["SIGNOFF_DIR"]
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -368,7 +369,7 @@ def main():
                                               lambda: search("offset", 256, 0, 0.0, OFFSET_WINDOW_V))]
         capacitors, on_top, taps, held, offset = [future.result() for future in first]
         second = [pool.submit(search, name, code, half, offset, WINDOW_V)
-                  for name, code, half in (("trim_below", 255, 0), ("trim_above", 257, 0), ("half_lsb", 256, 1))]
+                  for name, code, half in (("trim_below", 240, 0), ("trim_above", 272, 0), ("half_lsb", 256, 1))]
         below, above, half_in = [future.result() for future in second]
 
     bottoms = sum(capacitors[f"c_{name}"] for name in BOTTOMS)
@@ -384,7 +385,7 @@ def main():
     parameters += [(f"tap{tap}", taps[f"tap{tap}"]) for tap in TAPS]
     parameters += [
         ("offset", offset),
-        ("trim_step", (above - below) / 2),
+        ("trim_step", (above - below) / 32),
         ("half_lsb", half_in - offset),
         ("noise", on_top["noise"]),
         ("pedestal", held["pedestal"]),

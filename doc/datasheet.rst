@@ -11,7 +11,7 @@ binary-weighted MIM capacitors of 7 x 7 um units (255 units, 26 pF) and a
 half-unit bias capacitor sample the input on their common top plate and set the
 segment end points from the 0.6 V reference. A 16-resistor res_high_po string
 gives the 16 steps inside a segment. The comparator is an nfet_01v8_lvt preamp
-into a StrongARM latch with a 6-bit offset trim and a half-LSB cell. A two-stage
+into a StrongARM latch with a 9-bit offset trim and a half-LSB cell. A two-stage
 Miller buffer holds AGND, and a constant-gm block biases both. The controller is
 synthesisable SystemVerilog (``rtl/dromu_ctrl.sv``).
 
@@ -54,10 +54,10 @@ Pins
    * - ovr_en, ovr_code[7:0]
      - in
      - forced code: the frame runs with this code, so a bench can read any level on ``top``
-   * - trim_ld, trim_in[5:0]
+   * - trim_ld, trim_in[8:0]
      - in
      - load this trim at reset and skip the calibration
-   * - trim[5:0]
+   * - trim[8:0]
      - out
      - trim in use
 
@@ -96,7 +96,7 @@ Start-up calibration
    * - 2 to 24
      - wait for the bias and AGND with the input tied to AGND through the AGND leg
    * - 24 to 102
-     - six trim bits from the MSB, each kept by the majority of 13 decisions, with the input still on AGND through the normal sampling path
+     - nine trim bits from the MSB, each kept by a majority of 4, 5, 5, 7, 9, 9, 11, 13 and 15 decisions (a tie of the MSB's four keeps it), with the input still on AGND through the normal sampling path
    * - 102
      - half-LSB cell in, ``ready`` high (0.80 ms), frames start
 

@@ -11,9 +11,9 @@ the array selects read back as a shifted copy of the low word, so the array
 never followed the code. The shim that ngspice's vlnggen compiles tests each
 output bit with ``1 << i`` on a 32-bit int, so bits 32 to 61 alias bits 0 to 29.
 A 4-bit counter and an echo test had passed only because the aliased bits were
-equal. The wrapper ``rtl/dromu_cosim.v`` now splits the outputs into two words
-of at most 32 bits (``out_hi``, ``out_lo``); vlnggen lists them in that order,
-so the node list in ``spice/dromu.spice`` kept its order.
+equal. The wrapper ``rtl/dromu_cosim.v`` now splits the outputs into words of
+fewer than 32 bits (three since the trim has nine bits), named so that vlnggen
+lists them in the order of the node list in ``spice/dromu.spice``.
 
 Controller not reset in Verilator when reset is low from time zero
 ------------------------------------------------------------------
@@ -257,3 +257,18 @@ Gear took 1.37 times as long on the first 0.25 ms of the coder deck at tt (211 s
 against 154 s) and reltol 1e-4 twice as long (the reltol study of the cal
 bench), against a CI already over its time, so neither is adopted yet; the case
 stays open in ``signoff/pending``.
+
+The nine-bit trim was not monotonic at its major carries
+--------------------------------------------------------
+
+The first cut of the finer trim kept the six unit bits and added three bits of
+two, four and eight units in series. The comparator bench at tt
+(``benches/comparator_tb.sp``, 2026-12-21) put its balance points 0.57 LSB the
+wrong way at the carry from code 255 to 256, and only 0.08 LSB apart at the
+carries into bits 7 and 6. The unit currents of the upper bits came out low by
+up to 1.1 %, because one minimum switch carried all 32 units of the MSB, so its
+unit drains sat 0.14 V below those of the lower bits and lost current to channel
+length modulation. The stacks themselves give 4 to 9 % more than their share.
+Each unit bit now has one switch a unit (``m`` equal to its weight), which
+leaves every major carry at 0.60 LSB and the LSB at 29 uV over a range of
++-7.4 mV (balance points of the preamp from DC sweeps, tt, nominal devices).

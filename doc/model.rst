@@ -46,7 +46,7 @@ and while it stays open
 so each plate move shifts ``top`` by ``c_i * delta_b_i / C`` and ``c_top`` only
 attenuates. The comparator decides on each rising edge
 
-    cmp = top > offset + trim_step * (trim - 128) + half_lsb * h + noise * n
+    cmp = top > offset + trim_step * (trim - 256) + half_lsb * h + noise * n
 
 where ``h`` is 1 with the half-LSB cell in and ``n`` is a fresh unit Gaussian
 draw (Box-Muller on ``$random``). The decision is held until the next edge.
@@ -86,14 +86,14 @@ unreadable name stops the run with a non-zero exit (``tests/test_model.py``).
      - string taps as fractions of ``vref``
      - k/16
    * - ``offset``
-     - input at which the decision toggles, trim 128, half-LSB cell out (V)
+     - input at which the decision toggles, trim 256, half-LSB cell out (V)
      - 0
    * - ``trim_step``
      - change of that input for one trim code up (V, signed)
-     - -0.05 mV, the design value
+     - -0.029 mV, from the comparator bench at tt
    * - ``half_lsb``
      - change of that input with the half-LSB cell in (V, signed)
-     - -0.025 mV, the design value
+     - -0.016 mV, from the comparator bench at tt
    * - ``noise``
      - comparator input noise, rms (V), an estimate from ``.noise``
      - 50 uV
@@ -165,11 +165,10 @@ All figures below come from the model with ``model/nominal.params`` in Icarus
 capacitors were then set to the kit's area-only MIM model (102.245 fF a unit
 instead of 102.60 fF); ``make rtl-bench`` and ``make reset-x`` rerun on that file
 gave the same figures, and the tone and levels figures were not rerun. All of
-these runs had the 6-bit trim of 0.2 mV a code. With the 8-bit trim and the
-design values of ``trim_step`` and ``half_lsb``, ``make rtl-bench`` on commit
-3a588d2 gave failures = 0, checked_codes = 1866 and 254 forced levels, and
-``make reset-x`` gave unknown_outputs = 0. The tone and levels testbenches were
-not run with it.
+these runs had the 6-bit trim of 0.2 mV a code. With the 9-bit trim and its
+step and half-LSB shift from the comparator bench at tt, ``make rtl-bench`` gave
+failures = 0, checked_codes = 1866 and 254 forced levels, and ``make reset-x``
+gave unknown_outputs = 0. The tone and levels testbenches were not run with it.
 
 - ``tone_tb`` at 810 Hz, 2000 frames, seed 1, 4.7 s a run. Read offline with
   ``g711.miss`` and ``g711.decode``, not as bench figures:

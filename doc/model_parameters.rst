@@ -27,7 +27,7 @@ Extraction
        buffer and clock buffer
      - ``top`` driven alone gives all of the array on it, and what the bottoms do
        not account for is its own parasitic. The switch (both legs off) and the
-       comparator (clock low, trim 128) are then driven through 1 kOhm without
+       comparator (clock low, trim 256) are then driven through 1 kOhm without
        the array, and their capacitance is added
    * - ``vref``, ``tap1`` to ``tap15``
      - operating point of the string with the nine bottom-plate switches on
@@ -38,10 +38,11 @@ Extraction
      - toggle searches of the comparator on the array, with its bias, AGND
        buffer, clock buffer and the sampling switch tracking the input through
        1 kOhm
-     - each probe is one decision from rest, bisected to 1 uV. The offset is the
-       toggle at trim 128 with the half-LSB cell out (window +-16 mV). Trim 127
-       and 129 and the half-LSB cell in are searched +-1 mV about it, and
-       ``trim_step`` is half the change from 127 to 129
+     - each probe is one decision from rest, bisected to 0.25 uV. The offset is
+       the toggle at trim 256 with the half-LSB cell out (window +-16 mV). Trim
+       240 and 272 and the half-LSB cell in are searched +-1 mV about it, and
+       ``trim_step`` is the change from 240 to 272 over 32, the mean step, since
+       a carry into the unit bits is only 0.6 of it
    * - ``noise``
      - ``.noise`` of the preamp in the run of ``c_top``
      - output noise of the preamp from 100 Hz to 10 GHz over its gain at 1 kHz,

@@ -21,7 +21,7 @@ the frame and, after reset, the start-up calibration of the comparator's offset.
  agnd --+                |                       |
                  [cap_array] 8 x 2^j Cu + Cu/2  [comparator]--> cmp
                   bottoms b0..b7, bb             |  lvt preamp, StrongARM latch,
-                         |                       |  6-bit trim, half-LSB cell
+                         |                       |  9-bit trim, half-LSB cell
                  [dac_switch] x9 <-- vref, vss,  agnd
                          ^           tap
    vref --[rstring] 16 x res_high_po, tap mux t1..t15
@@ -48,8 +48,12 @@ edges and the controller acts on falling edges.
 While `rst_n` is low and for two clocks after it rises, both legs of the sampling
 switch are off, which clears its open latch and charges the AGND leg's boost
 capacitor. The controller waits 24 clocks in all, then trims the comparator with
-the input tied to AGND through the sampling switch's AGND leg: six trim bits from
-the MSB, each kept by the majority of 13 decisions, then the half-LSB cell.
+the input tied to AGND through the sampling switch's AGND leg: nine trim bits from
+the MSB, each kept by a majority vote, then the half-LSB cell. The MSB takes four
+decisions (a tie keeps it set) and the lower bits 5, 5, 7, 9, 9, 11, 13 and 15,
+78 in all, because a wrong upper bit needs an offset within the noise of its
+threshold and then costs no more than the noise. A code is about 29 uV and the
+range about +-7.4 mV.
 `ready` rises 102 clocks after reset (0.80 ms).
 
 | port | direction | description |
@@ -64,8 +68,8 @@ the MSB, each kept by the majority of 13 decisions, then the half-LSB cell.
 | valid | out | high for one clock when a new code is out |
 | ready | out | start-up calibration done |
 | ovr_en, ovr_code[7:0] | in | forced code, for the levels bench |
-| trim_ld, trim_in[5:0] | in | load this trim and skip the calibration |
-| trim[5:0] | out | trim in use |
+| trim_ld, trim_in[8:0] | in | load this trim and skip the calibration |
+| trim[8:0] | out | trim in use |
 
 ## Results
 
