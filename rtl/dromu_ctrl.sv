@@ -24,20 +24,14 @@ module dromu_ctrl (
   localparam int WAIT_CLOCKS = 22;  // plus two in the reset synchronizer
   localparam logic [8:0] TRIM_RESET = 9'd256;
 
-  // Votes a trim bit, 78 in all. A wrong upper bit needs an offset within the
-  // noise of its threshold, where it costs no more than the noise, so the upper
-  // bits take fewer votes than the lower ones. A tie of the MSB's four keeps it.
+  // Held votes a trim bit, 39 in all, each on its own sample. A wrong upper bit
+  // needs an offset within the noise of its threshold, where it costs no more
+  // than the noise, so the upper bits take fewer votes than the lower ones.
   function automatic logic [3:0] votes_for(logic [3:0] bit_index);
     unique case (bit_index)
-      4'd8:    return 4'd4;
-      4'd7:    return 4'd5;
-      4'd6:    return 4'd5;
-      4'd5:    return 4'd7;
-      4'd4:    return 4'd9;
-      4'd3:    return 4'd9;
-      4'd2:    return 4'd11;
-      4'd1:    return 4'd13;
-      default: return 4'd15;
+      4'd8, 4'd7, 4'd6, 4'd5, 4'd4: return 4'd3;
+      4'd3, 4'd2:                   return 4'd5;
+      default:                      return 4'd7;
     endcase
   endfunction
 
@@ -58,6 +52,7 @@ module dromu_ctrl (
   logic [4:0] wait_count;
   logic [3:0] cal_bit;
   logic [3:0] vote_count;
+  logic       cal_hold;
   logic [3:0] ones;
   logic [3:0] phase;
   logic       sign_q;
@@ -82,6 +77,7 @@ module dromu_ctrl (
       wait_count <= '0;
       cal_bit    <= 4'd8;
       vote_count <= '0;
+      cal_hold   <= 1'b0;
       ones       <= '0;
       trim       <= TRIM_RESET;
       half_lsb   <= 1'b0;
@@ -112,23 +108,30 @@ module dromu_ctrl (
         end
 
         // TRIM SEARCH, MSB FIRST, MAJORITY VOTE A BIT
+        // Each vote takes two clocks: the AGND leg tracks and the switch opens
+        // after the strobe, as at R7, and the next strobe decides on the held
+        // sample, as at R8. The trim then centres the decision that sets the
+        // idle code, pedestal included.
         S_CAL: begin
-          if (vote_count == votes - 4'd1) begin
-            vote_count <= '0;
-            ones       <= '0;
-            if (votes_now > votes >> 1) trim[cal_bit] <= 1'b0;
-            if (cal_bit == 4'd0) begin
-              half_lsb <= 1'b1;
-              ready    <= 1'b1;
-              phase    <= '0;
-              state    <= S_RUN;
+          cal_hold <= !cal_hold;
+          if (cal_hold) begin
+            if (vote_count == votes - 4'd1) begin
+              vote_count <= '0;
+              ones       <= '0;
+              if (votes_now > votes >> 1) trim[cal_bit] <= 1'b0;
+              if (cal_bit == 4'd0) begin
+                half_lsb <= 1'b1;
+                ready    <= 1'b1;
+                phase    <= '0;
+                state    <= S_RUN;
+              end else begin
+                trim[cal_bit - 4'd1] <= 1'b1;
+                cal_bit              <= cal_bit - 4'd1;
+              end
             end else begin
-              trim[cal_bit - 4'd1] <= 1'b1;
-              cal_bit              <= cal_bit - 4'd1;
+              vote_count <= vote_count + 4'd1;
+              ones       <= votes_now;
             end
-          end else begin
-            vote_count <= vote_count + 4'd1;
-            ones       <= votes_now;
           end
         end
 
@@ -228,7 +231,7 @@ module dromu_ctrl (
   // Both legs stay off through reset and the first wait clocks, which clears the
   // sampling switch's open latch and charges the AGND leg's boost capacitor.
   assign trk_vin  = run && phase <= 4'd7;
-  assign trk_agnd = (state == S_CAL) || (state == S_WAIT && wait_count >= 5'd2);
-  assign arm      = run && phase == 4'd7;
+  assign trk_agnd = (state == S_CAL && !cal_hold) || (state == S_WAIT && wait_count >= 5'd2);
+  assign arm      = (run && phase == 4'd7) || (state == S_CAL && !cal_hold);
 
 endmodule
