@@ -96,7 +96,7 @@ Start-up calibration
    * - 2 to 24
      - wait for the bias and AGND with the input tied to AGND through the AGND leg
    * - 24 to 102
-     - nine trim bits from the MSB, each kept by a majority of 4, 5, 5, 7, 9, 9, 11, 13 and 15 decisions (a tie of the MSB's four keeps it), with the input still on AGND through the normal sampling path
+     - nine trim bits from the MSB, each kept by a majority of 3, 3, 3, 3, 3, 5, 5, 7 and 7 decisions, each on a held sample: the AGND leg tracks for one clock and the switch opens after its strobe, as at R7, and the next strobe decides on the held sample, as at R8
    * - 102
      - half-LSB cell in, ``ready`` high (0.80 ms), frames start
 

@@ -49,11 +49,14 @@ While `rst_n` is low and for two clocks after it rises, both legs of the samplin
 switch are off, which clears its open latch and charges the AGND leg's boost
 capacitor. The controller waits 24 clocks in all, then trims the comparator with
 the input tied to AGND through the sampling switch's AGND leg: nine trim bits from
-the MSB, each kept by a majority vote, then the half-LSB cell. The MSB takes four
-decisions (a tie keeps it set) and the lower bits 5, 5, 7, 9, 9, 11, 13 and 15,
-78 in all, because a wrong upper bit needs an offset within the noise of its
-threshold and then costs no more than the noise. A code is about 29 uV and the
-range about +-7.4 mV.
+the MSB, each kept by a majority vote, then the half-LSB cell. Each vote takes
+two clocks. The AGND leg tracks and the switch opens after the strobe, as at R7,
+and the next strobe decides on the held sample, as at R8, so the trim centres
+the decision that sets the idle code, pedestal included. The five upper bits
+take three votes, bits 3 and 2 five and bits 1 and 0 seven, 39 in all, because a
+wrong upper bit needs an offset within the noise of its threshold and then costs
+no more than the noise. A code is about 29 uV and the range about +-7.4 mV. The
+sign is the tracking decision, so it carries the pedestal, within the offset row.
 `ready` rises 102 clocks after reset (0.80 ms).
 
 | port | direction | description |
