@@ -96,23 +96,26 @@ cwire_ramp ramp vss 3f  $ estimated wire
 xslow_n ramp_n ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, limits the crowbar current on the slow ramp
 xslow_p ramp_n ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long, limits the crowbar current on the slow ramp
 cwire_slow ramp_n vss 1f  $ estimated wire
-* The load keeps the slow edge on ramp_n steep enough for the solver to follow.
-* With the wire alone it stepped 64 ns at once across the crossing, and the open
-* latch was found set 0.25 us before set_n fell.
-xslow_load ramp_n vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 14 fF
+xslow_load ramp_n vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 14 fF, so that the solver follows the slow crossing
 xsharpen ramp_n ck_late vdd vss sample_switch_inverter
 
 * OPEN LATCH
-* Set by armed with ck high for the delay, cleared only when tracking ends, so
-* arm and trk_vin falling together at the clock edge cannot close the series
-* switch for a moment.
+* Set by armed with ck high for the delay, cleared when tracking ends, so arm and
+* trk_vin falling together at the clock edge cannot close the series switch for
+* a moment. It is also held clear from each rising edge of ck until ck_late.
+* Stepping across the slow crossing in the delay, the solver otherwise found the
+* latch set 0.1 to 0.25 us early, with set_n high throughout.
 xtracking vin_off agnd_off tracking vdd vss sample_switch_nand
 xhold tracking hold vdd vss sample_switch_inverter
 xwindow ck_late ck_buffered window_n vdd vss sample_switch_nand
 xwindow_drive window_n window vdd vss sample_switch_inverter
 xset armed window set_n vdd vss sample_switch_nand
+xlate_invert ck_late ck_late_n vdd vss sample_switch_inverter
+xearly ck_buffered ck_late_n early_n vdd vss sample_switch_nand
+xkeep_gate tracking early_n keep_n vdd vss sample_switch_nand
+xkeep_drive keep_n keep vdd vss sample_switch_inverter
 xlatch opened_n set_n opened vdd vss sample_switch_nand
-xlatch_clear opened tracking opened_n vdd vss sample_switch_nand
+xlatch_clear opened keep opened_n vdd vss sample_switch_nand
 * Each latch node carries 14 fF, about ten times its own. A few fF holds less
 * charge than the solver's charge tolerance, and the latch was seen to jump
 * state between two time points with its inputs steady.
