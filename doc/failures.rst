@@ -257,18 +257,34 @@ Gear took 1.37 times as long on the first 0.25 ms of the coder deck at tt (211 s
 against 154 s) and reltol 1e-4 twice as long (the reltol study of the cal
 bench), against a CI already over its time, so neither was adopted.
 
-The fix is in the circuit. Each node of the open latch and of the comparator's SR
-latch now carries a 14 fF MIM capacitor, about ten times its own capacitance, so
-that a flip moves more charge than the truncation-error floor and the step that
-holds it is rejected. In a real layout the capacitors also keep a coupled kick
-from setting the latch, and they cost no current worth naming. With the open
-latch's capacitors alone, the drift bench at tt and 125 C on the eight seeds
-(``signoff sim``, -j 4, on a study copy of commit be3d3ca) tracked on every
-seed, seed 7 at +0.048 mV. With both latches' capacitors, the cal bench at tt on
-three seeds gave the same trim codes at the default chgtol and at 1e-16 within
-three codes, and calibrated offsets within 0.02 mV of each other, while
-chgtol 1e-16 took about twice as long (commit a111d82 and later, run side by
-side). The capacitors are kept and the solver settings are unchanged.
+The fix is in the circuit, in two parts.
+
+- Each node of the open latch and of the comparator's SR latch carries a 14 fF
+  MIM capacitor, about ten times its own capacitance, so that a flip moves more
+  charge than the truncation-error floor. With the open latch's capacitors
+  alone, the drift bench at tt and 125 C on the eight seeds (``signoff sim``,
+  -j 4, on a study copy of commit be3d3ca) tracked on every seed, seed 7 at
+  +0.048 mV. With both latches' capacitors, the cal bench at tt on three seeds
+  gave the same trim codes at the default chgtol and at 1e-16 within three
+  codes, and calibrated offsets within 0.02 mV of each other, while chgtol
+  1e-16 took about twice as long.
+- The capacitors did not stop a second flip, found while looking for the held
+  shift of the next note. A deck of the cal core at tt with the trim loaded and
+  the input at AGND, with the latch's nodes saved, showed the open latch set
+  0.1 to 0.25 us after R7 in every frame, while ``set_n`` stayed high until
+  0.6 us. The solver stepped 40 to 64 ns at once across the slow crossing in
+  the opening delay, and with ``armed`` high the latch ended that step set. The
+  same deck on commit be3d3ca did the same, so every frame of every bench had
+  sampled early by up to 0.25 us. Gear integration, reltol 1e-4, reltol 1e-5
+  and chgtol 1e-16 each still set it early; chgtol 1e-15 did not, at 1.39 times
+  the time. The latch is now held clear from each rising edge of ``ck`` until
+  ``ck_late``, so that its set state is no solution of the circuit before the
+  delay has run. The same deck then opens with ``set_n`` at the default
+  settings, at reltol 1e-4 and at chgtol 1e-16. A 14 fF load on the delay's
+  slow node also kept the latch in place at the default settings, but not at
+  reltol 1e-4, and cost 22 % more time points on the coder deck, so it was
+  dropped. With the clear, the first 0.25 ms of the coder deck at tt took
+  4457 time points against 3962 on commit be3d3ca (rusage, run side by side).
 
 The nine-bit trim was not monotonic at its major carries
 --------------------------------------------------------
@@ -284,3 +300,18 @@ length modulation. The stacks themselves give 4 to 9 % more than their share.
 Each unit bit now has one switch a unit (``m`` equal to its weight), which
 leaves every major carry at 0.60 LSB and the LSB at 29 uV over a range of
 +-7.4 mV (balance points of the preamp from DC sweeps, tt, nominal devices).
+
+The held sample sits 37 uV above the tracked input (open)
+---------------------------------------------------------
+
+The levels bench at tt put the positive first level at 0.47 units and the
+negative one at 1.50, a shift of about 37 uV common to both polarities on the
+held sample against the tracking decision that the calibration then trimmed.
+The deck of the cal core above shows the same step on ``top``, +36.7 uV at the
+opening, in every frame and at reltol 3e-4, 1e-4 and 1e-5 alike, so it is no
+solver tolerance. The switch bench, which holds the sampling switch alone on a
+capacitor, puts its pedestal at AGND at 3 to 5 uV at the three corners, so most
+of the step comes from the switch together with the rest of the core, which has
+not been isolated yet. The calibration now votes on held samples, as the check
+strobe R8 sees them, so the trim centres the decision that sets the idle code
+with this shift included, and the sign carries it within the offset row.

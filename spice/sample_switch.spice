@@ -96,7 +96,6 @@ cwire_ramp ramp vss 3f  $ estimated wire
 xslow_n ramp_n ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, limits the crowbar current on the slow ramp
 xslow_p ramp_n ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long, limits the crowbar current on the slow ramp
 cwire_slow ramp_n vss 1f  $ estimated wire
-xslow_load ramp_n vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ 14 fF, so that the solver follows the slow crossing
 xsharpen ramp_n ck_late vdd vss sample_switch_inverter
 
 * OPEN LATCH
