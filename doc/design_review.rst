@@ -6,7 +6,9 @@ the specification, the limits and the plan. They worked cases by hand and ran no
 simulation. A second reading of the plan raised two more cases (11 and 12 below).
 The first cut on transistors was then reviewed the same way from its netlists
 (cases 13 to 20). For each of those the shortest simulation that would show the
-case was run first, and the design was mended where it failed.
+case was run first, and the design was mended where it failed. The landings with
+the extracted array, the model and the logic were reviewed with a CI run and
+cases run on copies of the cal core and the model (cases 21 to 24).
 The table keeps each finding with its failing case, its severity, the fix taken in
 the design and the test or run that covers it. Where a row names a bench, the figure
 comes from the schematic with estimated wire loads, except where it says that the
@@ -170,4 +172,42 @@ array was extracted.
      - minor
      - ``$PDK_ROOT``.
      - Every bench.
-
+   * - 21
+     - Zero input coded the first step on two of the eight seeds at tt, and the
+       first level, averaged over both polarities, lay -0.90 to +0.84 units from
+       the sign boundary on the seeds. The trim step was 0.2 mV, and the
+       calibration trimmed the tracking decision, while the idle code is decided
+       on the held sample.
+     - serious
+     - A 9-bit trim of about 29 uV a code over +-7.4 mV. The calibration votes
+       on held samples (two clocks a vote, 39 votes, ``ready`` still at 102
+       clocks), so the trim centres the decision that sets the idle code. The
+       held sample sits about 37 uV above the tracked input in the cal core,
+       which is not yet isolated (``doc/failures.rst``).
+     - Project rows ``idle_code_zero``, ``first_level_positive`` and
+       ``first_level_negative``; ``make idle-seeds`` and ``make levels-seeds``.
+   * - 22
+     - The sampling switch's open latch flipped between two time points on one
+       drift seed. A deck of the cal core with the latch's nodes saved then
+       showed it set up to 0.25 us early in every frame of every bench. The
+       comparator's output latch pulled both its outputs low for a few ns near
+       balance, and in the coder's zero-input frames ``top`` was 11 mV off 50 ns
+       after R7 and still 70 to 110 uV off at the opening.
+     - serious
+     - 14 fF on each latch node, the open latch held clear from each rising
+       edge until the opening delay has run, and each side of the comparator's
+       output latch gated by the other.
+     - ``make drift-seeds``; the cal core deck at three solver settings
+       (``doc/failures.rst``).
+   * - 23
+     - The CI time had been measured beside other simulations.
+     - minor
+     - ``.ci/run`` is timed alone, as wall time and CPU time.
+     - Pending row ``ci_time``.
+   * - 24
+     - The two rows on the sampling switch's device voltages had three recorded
+       attempts and no analysis, and at fast_hot their limit equals the supply.
+     - minor
+     - Each row carries its three attempts as ``out_of_reach``, and the
+       pending list its analysis and best figure.
+     - ``switch_terminal_v``, ``switch_gate_bulk_off``.
