@@ -79,10 +79,13 @@ def test_ideal_levels(benches, tmp_path):
         assert level_mv == pytest.approx(ideal_mv(*key), abs=2e-5), key
 
 
-def test_pedestal_lowers_every_level(benches, tmp_path):
-    values, _ = levels(benches, tmp_path, params(tmp_path, pedestal="1e-3"))
+def test_pedestal_is_calibrated_out(benches, tmp_path):
+    # the calibration votes on held samples, so a 1 mV pedestal moves the trim
+    # and leaves every level within one 0.05 mV trim code of its place
+    values, output = levels(benches, tmp_path, params(tmp_path, pedestal="1e-3"))
+    assert "trim 256," not in output
     for key in [("+", 0, 1), ("-", 0, 1), ("+", 7, 15), ("-", 7, 15)]:
-        assert values[key] == pytest.approx(ideal_mv(*key) - 1.0, abs=2e-5)
+        assert values[key] == pytest.approx(ideal_mv(*key), abs=0.051)
 
 
 def test_offset_is_trimmed(benches, tmp_path):
