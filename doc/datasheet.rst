@@ -151,11 +151,11 @@ bench's 100 kOhm and 50 pF on AGND included):
    * - corner
      - current
    * - tt
-     - 50.0 uA (limit 150 uA)
+     - 50.05 uA printed (limit 150 uA); the row is not judged, since the run stopped at frame 16
    * - slow_cold
      - 37.2 uA
    * - fast_hot
-     - 75.0 uA
+     - 75.9 uA
 
 The string and the trim unit draw about 4 uA from ``vref``. The controller's own
 logic power is not in these figures, since it runs through d_cosim.
@@ -175,11 +175,15 @@ logic in Icarus, or from the routed controller. A row that is not met stays in
 shown under tt; the flow times the controller at the kit's own slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners (``doc/flow.rst``).
 
-The figures come from ``.ci/run`` on a fresh clone of commit 580752b on
-2026-12-21 (14:08 to 15:04 UTC; the run of commit ebd339d, 08:38 to 09:32 UTC,
-gave the same table of rows), which ended SIGNOFF OPEN for
-``signoff/dromu.toml`` (33 of 35 rows met, the two missed ones being the sampling
-switch's device voltages) and SIGNOFF PASS for ``signoff/cap_array.toml``.
+The figures come from ``.ci/run`` on a fresh clone of commit 7655338 on
+2026-12-21 (21:22 to 22:34 UTC, alone on 8 cores), which ended SIGNOFF PASS for
+``signoff/cap_array.toml`` and SIGNOFF FAIL for ``signoff/dromu.toml``. The
+coder bench at tt stopped at its first zero-input frame, so ``ready``,
+``coder_every_corner``, ``supply_current`` and ``idle_code_zero`` show no
+figure here and stand in ``signoff/pending``. At slow_cold and fast_hot that
+bench gave a worst miss of 0.037 allowance, ``ready`` at 0.7959 ms and no
+non-zero idle frame. The two switch rows carried their attempts as text in a
+key that signoff reads as file names; that key is gone again.
 
 .. include:: rows.rst
 
@@ -205,9 +209,7 @@ too long to run on transistors:
 
 .. image:: sndr.png
 
-The SNDR falls short of the ideal coder's on the same samples by up to 1.95 dB
-at tt between +3 and -30 dBm0, against the stretch goal of 1 dB. The residue
-that ``tools/gain.py`` measures includes the output's DC, and the calibrated
-comparator leaves about one unit (73 uV) of offset, which counts at the low
-levels. The plots are drawn by ``doc/plots.py`` from the levels run at fast_hot
+The SNDR falls short of the ideal coder's on the same samples by at most
+0.79 dB between +3 and -30 dBm0 (fast_hot; 0.61 dB at tt), within the stretch
+goal of 1 dB. The plots are drawn by ``doc/plots.py`` from the levels run at fast_hot
 and the model run at tt of the CI run above.

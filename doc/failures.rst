@@ -315,3 +315,20 @@ of the step comes from the switch together with the rest of the core, which has
 not been isolated yet. The calibration now votes on held samples, as the check
 strobe R8 sees them, so the trim centres the decision that sets the idle code
 with this shift included, and the sign carries it within the offset row.
+
+The comparator's output latch glitched near balance
+---------------------------------------------------
+
+In the whole coder at tt, zero input after the DC frames coded the negative
+first step in two of four frames (coder bench on commit 57a3172). ``top`` was
+11 mV off 50 ns after R7 and still 70 to 110 uV off when the switch opened, so
+the held samples spread from -81 to +177 uV about the input. A deck of the
+whole coder with the trim loaded showed why: at each strobe both StrongARM nodes
+dip before one recovers, both inverters behind them fire, and the NOR latch
+pulled ``q`` and ``qb`` low together for a few ns. With a negative decision that
+is a glitch on ``out``, and the controller's rest level follows ``out`` during
+tracking. Each side of the latch is now gated by the other (a NOR of its own
+latch node and the other side's inverter), so a common dip holds the latch. At
+-50 uV the same deck then kept ``out`` low through every strobe and ``top``
+within 1.3 uV at R7, and the idle bench coded zero in all six frames on each of
+the eight seeds at tt (``make idle-seeds`` on commit 5a4b8a2).

@@ -84,86 +84,112 @@ Icarus with parameters from block runs at the same corner, the logic rows from
 Icarus, and the flow rows from the routed controller. Unless a row says
 otherwise, a figure is the worst over the typical, slow_cold (ss, 1.62 V, -40 C)
 and fast_hot (ff, 1.98 V, 125 C) corners, from `.ci/run` on a fresh clone of
-commit 580752b with an empty HOME (2026-12-21, 14:08 to 15:04 UTC; the run of
-commit ebd339d, 08:38 to 09:32 UTC, gave the same table of rows), whose
-`signoff run signoff/dromu.toml` ended SIGNOFF OPEN (33 of 35 rows met, faults
-passed) and `signoff run signoff/cap_array.toml` SIGNOFF PASS. The datasheet
-(`doc/datasheet.rst`) gives every row at each corner with its margin.
+commit 7655338 with an empty HOME, alone on 8 cores (2026-12-21, 21:22 to 22:34
+UTC). Its `signoff run signoff/cap_array.toml` ended SIGNOFF PASS. Its
+`signoff run signoff/dromu.toml` ended SIGNOFF FAIL, for two reasons. The two
+switch rows carried their attempts as `out_of_reach` text, which signoff reads
+as file names, so that key was taken out again. The coder bench at tt stopped at
+its first zero-input frame (below), and its four rows now stand in
+`signoff/pending`. No CI has run on the commits after 7655338, which change only
+that key, the pending list and the documents. The datasheet (`doc/datasheet.rst`)
+gives every row at each corner with its margin.
 
 | row | limit | figure | where it comes from |
 |---|---|---|---|
-| offset after calibration | +-0.5 mV | -0.102 to +0.166 mV | cal bench, 8 mismatch seeds at each corner, extracted array |
+| offset after calibration | +-0.5 mV | +0.022 to +0.098 mV | cal bench, 8 mismatch seeds at each corner, extracted array; the sign carries the held shift |
 | offset after calibration, stretch | +-0.25 mV | met, as above | same runs |
-| offset before trim | printed | -1.06 to +2.08 mV | same runs, trim 32 loaded with the half-LSB cell in |
-| offset with the 25 C trim held at -40 and 125 C | +-2 mV | -0.144 to +0.112 mV | drift bench, nominal devices |
-| the same on the eight seeds at tt | +-2 mV | -0.208 to +0.176 mV on 15 of the 16 runs; seed 7 at 125 C failed, see below | `make drift-seeds` (as `signoff sim`, -j 4) of 2026-12-21 on commit ae89317, 09:34 to 09:59 UTC |
-| decision levels, segments 4 to 7 | 0.5 step | 0.092 step | levels bench, extracted array, slow_cold |
-| decision levels, segments 0 to 3 | 0.8 mV | 0.193 mV | levels bench, extracted array, slow_cold |
-| full-scale gain | +-0.2 dB | -0.073 dB | levels bench, extracted array, fast_hot |
-| the levels on the eight seeds at tt | 0.5 step, 0.8 mV, +-0.2 dB | 0.082 step, 0.159 mV, -0.067 dB | `make levels-seeds` (as `signoff sim`, -j 5) of 2026-12-21 on commit 641bb51, 03:55 to 04:34 UTC, with the six-frame search |
-| first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.98 to 0.99 units | levels bench |
-| tone at -10 dBm0, worst distance outside the code's interval | 1 allowance | 0.178 | tone bench, tt, whole coder |
-| DC inputs in every segment and 1.7 % below the top of segments 4 to 7 | 1 allowance | 0.294 (tt), 0.074 (slow_cold), 0.037 (fast_hot) | coder bench, whole coder |
-| ready after reset | 1 ms | 0.80 ms | coder bench |
-| supply current while converting | 150 uA at tt | 50.0 uA (37.2 at slow_cold, 75.0 at fast_hot) | coder bench |
+| offset before trim | printed | -2.14 to +3.94 mV | same runs, trim 256 loaded with the half-LSB cell in |
+| offset with the 25 C trim held at -40 and 125 C | +-2 mV | -0.016 to +0.528 mV | drift bench, nominal devices, worst at tt and -40 C |
+| the same on the eight seeds at tt | +-2 mV | -0.208 to +0.240 mV on all 16 runs, before the held votes and the latch fixes; not rerun since | `make drift-seeds` (as `signoff sim`, -j 4) of 2026-12-21 on commit 949cc8b, 19:08 to 19:52 UTC |
+| decision levels, segments 4 to 7 | 0.5 step | 0.034 step | levels bench, extracted array, fast_hot |
+| decision levels, segments 0 to 3 | 0.8 mV | 0.056 mV | levels bench, extracted array, fast_hot |
+| full-scale gain | +-0.2 dB | -0.071 dB | levels bench, extracted array, fast_hot |
+| the levels on the eight seeds at tt | 0.5 step, 0.8 mV, +-0.2 dB | 0.082 step, 0.159 mV, -0.067 dB with the 6-bit trim; not rerun since | `make levels-seeds` of 2026-12-21 on commit 641bb51 |
+| first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.977 to 0.983 units | levels bench |
+| each polarity's first level from zero input | 0.6 to 1.4 units | 0.87 to 1.05 positive, 0.91 to 1.08 negative | levels bench |
+| zero input coded zero, six frames on each of the eight seeds at tt | 0 frames | 0 of 48 | `make idle-seeds` of 2026-12-21 on commit 5a4b8a2, beside other runs |
+| tone at -10 dBm0, worst distance outside the code's interval | 1 allowance | 0.331 | tone bench, tt, whole coder |
+| DC inputs in every segment and 1.7 % below the top of segments 4 to 7 | 1 allowance | 0.037 at slow_cold and fast_hot; at tt 0.037 over the 16 DC frames, but the run stopped at frame 16 (pending) | coder bench, whole coder |
+| zero input after the DC frames, four frames | 0 frames | 0 at slow_cold and fast_hot; tt not read (pending) | coder bench |
+| ready after reset | 1 ms | 0.80 ms (tt not judged, pending) | coder bench |
+| supply current while converting | 150 uA at tt | 50.05 uA printed at tt, row not judged (pending); 37.2 at slow_cold, 75.9 at fast_hot | coder bench |
 | AGND loop phase margin | 60 deg | 62.0 deg | agnd_loop bench, fed from the bias block, 50 pF alone at fast_hot |
 | AGND loop gain margin | 10 dB | 29.0 dB | agnd_loop bench |
 | bias trim loop phase margin | 60 deg | 76.2 deg | bias_loop bench, fast_hot |
 | bias trim loop gain margin | 10 dB | 15.6 dB | bias_loop bench, fast_hot |
-| bias and AGND settled after a 20 us ramp | 200 us | 25.0 us | startup bench, slow_cold |
-| calibration after a supply ramp, latch tilted set | +-0.5 mV | +0.130 mV | power_up bench, slow_cold |
-| calibration after a reset in a frame's hold | +-0.5 mV | -0.098 mV | reset bench, tt |
+| bias and AGND settled after a 20 us ramp | 200 us | 25.1 us | startup bench, slow_cold |
+| calibration after a supply ramp, latch tilted set | +-0.5 mV | +0.066 mV | power_up bench, slow_cold |
+| calibration after a reset in a frame's hold | +-0.5 mV | +0.038 mV | reset bench, tt |
 | sampling path resistance at slow_cold | 5 kOhm | 0.91 kOhm (AGND leg 1.20) | switch bench |
-| hold droop at fast_hot | 0.1 mV | 0.012 mV | switch bench |
+| hold droop at fast_hot | 0.1 mV | 0.013 mV | switch bench |
 | pedestal | 0.05 mV | 0.021 mV | switch bench |
 | AGND error one clock after power-up | 0.1 mV | 0.0001 mV | switch bench |
-| worst terminal voltage in the sampling switch at fast_hot | 1.98 V | 2.171 V, missed | switch bench; edge spikes of 20 to 50 ps |
+| worst terminal voltage in the sampling switch at fast_hot | 1.98 V | 2.172 V, missed | switch bench; edge spikes of 20 to 50 ps |
 | worst gate to bulk of an off device at fast_hot | 1.98 V | 1.9805 V, missed | switch bench |
 | parasitic of `top` in the drawn array | 120 fF | 38.3 fF | `signoff/cap_array.toml`, every corner |
-| gain tracking, 810 Hz from +3 to -40 dBm0 | 0.1 dB | 0.037 dB (slow_cold) | model bench, 2000 frames a level |
-| SNDR shortfall against an ideal mu-law coder, +3 to -30 dBm0, stretch | 1 dB | 1.95 dB at tt, 2.17 at slow_cold, 1.73 at fast_hot, missed | model bench, worst at -30 dBm0 |
-| model against transistors, segments 4 to 7 | 0.5 step | 0.037 step (fast_hot) | levels bench, model against the extracted array |
-| model against transistors, segments 0 to 3 | 0.3 mV | 0.067 mV (slow_cold) | levels bench |
+| gain tracking, 810 Hz from +3 to -40 dBm0 | 0.1 dB | 0.036 dB (tt) | model bench, 2000 frames a level |
+| SNDR shortfall against an ideal mu-law coder, +3 to -30 dBm0, stretch | 1 dB | 0.61 dB at tt, 0.59 at slow_cold, 0.79 at fast_hot, met | model bench |
+| model against transistors, segments 4 to 7 | 0.5 step | 0.046 step (fast_hot) | levels bench, model against the extracted array |
+| model against transistors, segments 0 to 3 | 0.3 mV | 0.040 mV (fast_hot) | levels bench |
 | controller's testbench around the model, codes outside their allowance | 0 | 0 of 1866 | rtl_bench, model with `model/nominal.params` in Icarus |
 | controller outputs unknown after reset | 0 | 0 | reset_x, the same |
-| the controller through the stock flow | 0 violations, slack at least 0 | 0 violations; setup 6.11 ns slow, 8.59 ns fast; hold 0.31 ns slow, 0.12 ns fast | flow bench, routed layout (`doc/flow.rst`) |
+| the controller through the stock flow | 0 violations, slack at least 0 | 0 violations; setup 5.96 ns slow, 8.62 ns fast; hold 0.54 ns slow, 0.13 ns fast | flow bench, routed layout (`doc/flow.rst`) |
 
 The model takes its capacitors from the extracted array, its taps, offset, trim
 step, half-LSB shift and pedestal from block runs of the schematics, and its
 comparator noise (41 to 61 uV rms) from `.noise`, which is an estimate
 (`doc/model_parameters.rst`). The SNDR shortfall is a stretch row and is printed
-only. It is largest at the low levels, where the DC that the calibrated
-comparator leaves (about one unit) counts in the residue.
+only. With the finer trim and the held votes it is now within its 1 dB at every
+corner, where the 6-bit trim left it 1.7 to 2.2 dB short.
 
 The array is 151.8 x 170.2 um (25,836 um2) with its dummy ring and buses
 (`doc/cap_array.png`), and the routed controller 97.4 x 97.4 um
 (`doc/dromu_ctrl.png`). The array's worst binary ratio error on the extraction is 0.03 %.
-On the eight seeds the first level, code (0,1), lies between -0.90 and +0.84
-units (seed 8 and seed 5), where the nominal devices put it at 0.99. The
-project's row on it holds only the nominal devices, and the seeds' levels in
-segment 0 stay within 0.159 mV of their G.711 positions, so the 0.8 mV limit
-holds there.
-In the drift seeds, the run of seed 7 held at 125 C failed its tracking check:
-`top` stayed at AGND through R0 to R7 of the first frame after the reset that
-loads the trim, while the input moved by 2 to 3.8 mV. It fails again on commit
-54dee5e. Its deck, rerun alone with signoff's ngspice settings and the latch's
-nodes saved, shows the sampling switch's open latch jumping to its set state
-between two time points 0.35 ns apart, 2.5 ns into a falling clock edge, while
-both rails are ideal and its inputs stay within 1 mV of vdd: nothing in the
-circuit drives it, so the jump is the solver's (`doc/failures.rst`). The full
-deck tracks at reltol 1e-4 and with Gear integration; neither is adopted, as
-each would lengthen a CI already over its time, and the case stays open in
-`signoff/pending` (row drift_seed7_hot). The frame reader fails a run whose
-`top` is stale before a sample, so this case stopped its run rather than
-passing as a figure.
-The worst coder figure at tt, 0.294, is an input of 147.8 units coded one step
-low, 0.24 mV outside its code's ideal interval and within the 0.8 mV allowance. Both missed rows are project rows on the
-sampling switch's device voltages, open in `signoff/pending` with their attempts.
-The whole `.ci/run` took 56 minutes (3340 s) on 8 cores against the 30-minute
-aim, 54 minutes on commit ebd339d (`signoff/pending`, row ci_time). At the
-crossings of the ranges (ss at 1.62 V and -40 C, ff at 1.62 V and 125 C, and both
-process corners with the passives crossed) every block keeps working and no row
-that holds at the sign-off corners misses (`doc/crossings.rst`, nominal devices).
+The calibration votes on held samples, so the trim centres the decision that
+sets the idle code. In the cal core at tt the held sample sits about 37 uV above
+the tracked input at every opening, at reltol 3e-4, 1e-4 and 1e-5 alike, while
+the switch bench puts the switch's own pedestal at AGND at 3 to 5 uV. The cause
+is not isolated yet (`doc/failures.rst`, `signoff/pending` row held_shift_cause).
+The sign is the tracking decision, so the offset after calibration carries this
+shift, which is why it sits at +0.02 to +0.10 mV rather than about zero.
+With `make idle-seeds` (as `signoff sim`, -j 8, commit 5a4b8a2, 2026-12-21,
+20:58 to 21:21 UTC, beside other runs), zero input coded zero in all six frames
+of each of the eight seeds at tt, and the held top sat 35.2 to 38.7 uV above
+the input (the count and the held top, read from that run by the present
+`benches/idle_post.py`). signoff left that row unjudged, because all eight
+seeds gave the same count. The bench now prints the held top beside it.
+
+Three solver traps were found and mended in the circuit this round
+(`doc/failures.rst`). The sampling switch's open latch set up to 0.25 us before
+its set input in every frame, in every bench, because the solver stepped across
+the slow crossing in the opening delay. It is now held clear from each rising
+clock edge until the delay has run. Its nodes, and those of the comparator's
+output latch, carry 14 fF each, which kept seed 7 at 125 C tracking in the
+drift bench. The comparator's output latch pulled both outputs low for a few
+ns near balance, which moved the array's rest level in the coder's zero-input
+frames. Each side of it is now gated by the other. `make drift-seeds` passed on
+all sixteen runs on commit 949cc8b, before the last two of these changes
+(-0.208 to +0.240 mV), and was not rerun on the final design. `make
+levels-seeds` was not run on it either (`signoff/pending`).
+
+The two missed rows are project rows on the sampling switch's device voltages.
+At fast_hot their limit equals the supply, so any device that a rail-to-rail
+edge drives sees the supply plus the edge's overshoot; each carries its three
+attempts as `out_of_reach` and stands in `signoff/pending` with its analysis.
+The whole `.ci/run` of commit 7655338 took 71 minutes of wall time and 499
+CPU-minutes alone on 8 cores, against 30 minutes and 200 CPU-minutes
+(`/usr/bin/time -v`; commit be3d3ca took 32 minutes and 217 CPU-minutes). The
+held votes, the finer trim and the latch fixes cost that time, and the row
+ci_time stays open in `signoff/pending`. The coder bench at tt stopped at its
+first zero-input frame. `top` tracked the input through R7, was kicked by about
+150 mV some 0.45 to 0.5 us after R7 with the switch still closed, and was 53.7 mV
+off just before the opening, so the frame reader refused the frame. The cause is
+not found yet. The tone bench at tt, and the coder bench at slow_cold and
+fast_hot, passed.
+At the crossings of the ranges (ss at 1.62 V and -40 C, ff at 1.62 V and 125 C,
+and both process corners with the passives crossed) every block kept working
+and no row that held at the sign-off corners missed (`doc/crossings.rst`,
+nominal devices, with the 6-bit trim; not rerun on this design).
 
 ## Sign-off
 
