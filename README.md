@@ -223,8 +223,9 @@ every configuration):
 `make test` runs the unit tests of the measurement code and the model alone.
 `make rtl-bench` and `make reset-x` run the controller's own testbenches in
 Icarus around the real-number model (`doc/model.rst`). Sweeps too long for
-CI are make targets: `make drift-seeds` and `make levels-seeds` (the drift and
-levels benches on the eight mismatch seeds at tt) and `make crossings` (each block's
+CI are make targets: `make drift-seeds`, `make levels-seeds` and `make idle-seeds`
+(the drift, levels and zero-input benches on the eight mismatch seeds at tt) and
+`make crossings` (each block's
 shortest bench at the crossings of the ranges, see `doc/crossings.rst`).
 
 ## Layout of the repository
