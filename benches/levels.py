@@ -61,10 +61,11 @@ for frame, (positive, segment) in enumerate(frame_codes()):
             continue
         when = slot_end(LOADED_READY_EDGE, frame, step) * CLOCK_S - SETTLE_MARGIN_S
         shift_mv = (value_at(trace, "v(agnd)", when) - value_at(trace, "v(xdut.top)", when)) * 1e3
-        records.append(f"{'+' if positive else '-'} {segment} {step} {shift_mv + offset_mv:.5f}")
+        level_mv = shift_mv + offset_mv
+        records.append(f"{'+' if positive else '-'} {segment} {step} {level_mv:.5f}")
         if segment == 0 and step == 1:
             first_steps.append(shift_mv if positive else -shift_mv)
-            first_levels[positive] = shift_mv + offset_mv if positive else -(shift_mv + offset_mv)
+            first_levels[positive] = level_mv if positive else -level_mv
 
 # The DAC's own first step, from the sign boundary, averaged over the two
 # polarities so that a shift common to both (offset, pedestal) drops out.
