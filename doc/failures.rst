@@ -332,3 +332,15 @@ latch node and the other side's inverter), so a common dip holds the latch. At
 -50 uV the same deck then kept ``out`` low through every strobe and ``top``
 within 1.3 uV at R7, and the idle bench coded zero in all six frames on each of
 the eight seeds at tt (``make idle-seeds`` on commit 5a4b8a2).
+
+The coder at tt is kicked after R7 in its first zero-input frame (open)
+----------------------------------------------------------------------
+
+In the ``.ci/run`` of commit 7655338 the coder bench at tt stopped at frame 16,
+the first zero-input frame after the -0.571 V frame. ``top`` tracked the input
+through R7, was kicked by about 150 mV some 0.45 to 0.5 us after R7 with the
+switch still closed, and was 53.7 mV off 50 ns before the opening, so the frame
+reader refused the frame. Two decks of the whole coder at tt with the trim
+loaded, a -0.571 V frame and then 0 V or -50 uV, tracked and opened cleanly, so
+the kick needs something of the full run that they lack. The cause is not found,
+and the bench's four rows at tt stand in ``signoff/pending``.
