@@ -333,14 +333,31 @@ latch node and the other side's inverter), so a common dip holds the latch. At
 within 1.3 uV at R7, and the idle bench coded zero in all six frames on each of
 the eight seeds at tt (``make idle-seeds`` on commit 5a4b8a2).
 
-The coder at tt is kicked after R7 in its first zero-input frame (open)
-----------------------------------------------------------------------
+The coder at tt was kicked after R7 in its zero-input frames
+-----------------------------------------------------------
 
 In the ``.ci/run`` of commit 7655338 the coder bench at tt stopped at frame 16,
 the first zero-input frame after the -0.571 V frame. ``top`` tracked the input
-through R7, was kicked by about 150 mV some 0.45 to 0.5 us after R7 with the
-switch still closed, and was 53.7 mV off 50 ns before the opening, so the frame
-reader refused the frame. Two decks of the whole coder at tt with the trim
-loaded, a -0.571 V frame and then 0 V or -50 uV, tracked and opened cleanly, so
-the kick needs something of the full run that they lack. The cause is not found,
-and the bench's four rows at tt stand in ``signoff/pending``.
+through R7, was kicked by about 500 mV some 0.42 us after R7 with the switch
+still closed, and was still 24 mV off when the switch opened, so the frame
+reader refused the frame. Two decks of the whole coder with the reset trim code
+(256) loaded did not show it; that code leaves the comparator 2 mV from balance.
+With the code that the coder's own calibration found at tt (254; a run of the
+coder deck to 0.81 ms), the same deck, a -0.571 V frame and then 0 V, showed the
+kick in every zero-input frame (``signoff sim`` of a scratch deck at tt,
+2026-12-22). At each R7 the StrongARM resolved negative within 5 ns, as at R1
+to R6, and held with ``ck`` high. Between two time points 378.6 and 424.1 ns
+after the edge it was then found in the other state, with its inputs steady
+(``pre_n`` - ``pre_p`` at +0.40 mV). ``q`` and ``out`` followed, the rest level
+moved, and the array put 497 mV on ``top`` 0.17 us before the opening. A
+resolved latch with ``ck`` high has no path to change state, so the jump is the
+solver's, as with the other latches above.
+
+The same deck was clean with chgtol at 1e-15 (1.9 times the time points) and
+with reltol at 1e-4 (1.7 times). The fix is in the circuit: 14 fF on each
+StrongARM output, a third more than its own capacitance. The deck was then clean
+in every frame, with 12253 accepted time points against 12257. The decision
+came 0.3 ns later, and the held top plate moved by 0.4 uV at R8 instead of 2 uV.
+Nothing in the circuit now covers a real late decision, for example one that
+noise near balance delays: the rest level would move as late, and the switch
+would still open at ``ck_late``.
