@@ -211,3 +211,14 @@ array was extracted.
      - Each row carries its three attempts as ``out_of_reach``, and the
        pending list its analysis and best figure.
      - ``switch_terminal_v``, ``switch_gate_bulk_off``.
+   * - 25
+     - The coder bench at tt stopped at its first zero-input frame in the CI of
+       commit 7655338: ``top`` was kicked by about 500 mV 0.42 us after R7 and
+       was still 24 mV off at the opening. A deck of the whole coder with the
+       trim that its own calibration finds at tt (254) showed the StrongARM,
+       resolved and held with ``ck`` high, found in its other state between two
+       time points, with its inputs steady; the rest level followed.
+     - serious
+     - 14 fF on each StrongARM output (``doc/failures.rst``).
+     - The coder bench's frame reader, which refuses a frame whose ``top`` is
+       off before the sample; ``make idle-seeds``.

@@ -48,7 +48,7 @@ trtol to 1 in any deck with XSPICE devices, which had made the whole-coder runs
 2.5 times slower; the offset above was measured with it.
 
 Whole-coder runs too slow for the sign-off
--------------------------------------------
+------------------------------------------
 
 A whole coder on transistors with the controller ran at about 8 minutes per
 simulated millisecond, so the 24 runs of the cal bench alone would have taken
@@ -177,7 +177,7 @@ Comparison read as a redirect in a bench
 The first array bench took the larger of two ratio errors with ``>`` inside a
 ``let`` in the control section. ngspice read it as an output redirection, wrote a
 file named ``worst`` and printed 0.008 % instead of 0.027 %. The bench now takes
-the larger value as (a + b + |a - b|) / 2.
+the larger value as ``(a + b + |a - b|) / 2``.
 
 Device voltages in the bootstrapped sampling switch
 ---------------------------------------------------
@@ -222,7 +222,7 @@ plus 0.5 mV of overshoot. Both rows stay open in ``signoff/pending`` with the
 attempts that did not help.
 
 The open latch flips set at a clock edge (a solver artifact)
------------------------------------------------------------
+------------------------------------------------------------
 
 The drift bench on the eight seeds (``make drift-seeds``, 2026-12-21) failed on
 seed 7 held at 125 C at tt: ``top`` stayed at AGND through the first frame after
@@ -301,20 +301,36 @@ Each unit bit now has one switch a unit (``m`` equal to its weight), which
 leaves every major carry at 0.60 LSB and the LSB at 29 uV over a range of
 +-7.4 mV (balance points of the preamp from DC sweeps, tt, nominal devices).
 
-The held sample sits 37 uV above the tracked input (open)
----------------------------------------------------------
+The held sample sits 37 uV above the tracked input: the solver's step across the opening
+----------------------------------------------------------------------------------------
 
 The levels bench at tt put the positive first level at 0.47 units and the
 negative one at 1.50, a shift of about 37 uV common to both polarities on the
 held sample against the tracking decision that the calibration then trimmed.
 The deck of the cal core above shows the same step on ``top``, +36.7 uV at the
-opening, in every frame and at reltol 3e-4, 1e-4 and 1e-5 alike, so it is no
-solver tolerance. The switch bench, which holds the sampling switch alone on a
-capacitor, puts its pedestal at AGND at 3 to 5 uV at the three corners, so most
-of the step comes from the switch together with the rest of the core, which has
-not been isolated yet. The calibration now votes on held samples, as the check
-strobe R8 sees them, so the trim centres the decision that sets the idle code
-with this shift included, and the sign carries it within the offset row.
+opening, in every frame and at reltol 3e-4, 1e-4 and 1e-5 alike. The switch
+bench, which holds the sampling switch alone on a capacitor, puts its pedestal
+at AGND at 3 to 5 uV at the three corners.
+
+The cause is the solver (2026-12-22). In the whole coder at tt with the trim
+loaded (the deck of the zero-input kick below, 14 fF on the StrongARM outputs),
+the time point before each opening lay 15 to 90 ns before it: ``ck_late``, the
+open latch, the series gate's fall and the pedestal compensation all happened
+inside one step, and the held top sat 36.1 to 36.7 uV above zero input. With
+chgtol at 1e-15 or reltol at 1e-4 the step across was still 18 to 54 ns, and
+the held top 36.3 uV. The same deck with a source of 2000 breakpoints 0.1 ns
+apart around one opening, which forces that many time points, held the top at
++1.39 uV, within the switch bench's few uV. The logic nodes of the opening
+carry less charge than the time-step control resolves, so it never sees them
+switch. Every whole-coder and cal-core bench therefore puts about 35 uV more
+pedestal at AGND on each held sample than the circuit gives. The calibration
+votes on held samples, so in simulation and in the circuit alike the trim
+centres the decision that sets the idle code, with whatever pedestal there is.
+The tracked offset in the cal rows carries the simulated 35 uV, so the circuit's
+offset after calibration should sit about 35 uV lower than those figures. The
+breakpoints cost 9000 time points for one opening, far more than CI can spend
+at every opening, so the benches keep the default steps and the figures name
+this (``signoff/pending``, row ``opening_step``).
 
 The comparator's output latch glitched near balance
 ---------------------------------------------------
@@ -334,7 +350,7 @@ within 1.3 uV at R7, and the idle bench coded zero in all six frames on each of
 the eight seeds at tt (``make idle-seeds`` on commit 5a4b8a2).
 
 The coder at tt was kicked after R7 in its zero-input frames
------------------------------------------------------------
+------------------------------------------------------------
 
 In the ``.ci/run`` of commit 7655338 the coder bench at tt stopped at frame 16,
 the first zero-input frame after the -0.571 V frame. ``top`` tracked the input
@@ -358,6 +374,7 @@ with reltol at 1e-4 (1.7 times). The fix is in the circuit: 14 fF on each
 StrongARM output, a third more than its own capacitance. The deck was then clean
 in every frame, with 12253 accepted time points against 12257. The decision
 came 0.3 ns later, and the held top plate moved by 0.4 uV at R8 instead of 2 uV.
-Nothing in the circuit now covers a real late decision, for example one that
-noise near balance delays: the rest level would move as late, and the switch
-would still open at ``ck_late``.
+A real decision cannot come that late. At 0.40 mV between the preamp's outputs
+the latch resolved in about 5 ns, and its outputs parted with a time constant of
+about 0.6 ns, so a decision 0.4 us late would need a start some 650 time
+constants closer to balance, a factor of e^-650.
