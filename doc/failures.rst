@@ -96,6 +96,17 @@ of which the planted faults took 3 instead of 7. The rows need some 350 CPU-minu
 (an estimate from the runs' times), so only a faster clock of simulation can
 bring the CI to 30 minutes; the row stays open in ``signoff/pending``.
 
+A sixth look (2026-12-22) profiled the first 60 us of the coder deck at tt on
+the design with the nine-bit trim and the held votes (``rusage all``, one run
+alone): 1368 time points, of them 349 rejected, 9449 Newton iterations, and
+17.3 of 21.9 s in loading the matrix, that is in device evaluation. A limit of
+20 or 40 Newton iterations a point (itl4) gave the very same 9449 iterations, so
+no point fails to converge; abstol at 1e-10 took 4 % fewer. Gear and chgtol at
+1e-15 took more points. Bypass took 28 % off the time, with the cost to
+microvolt settling recorded above. With 3024 equations
+a point costs about 16 ms whatever the setting, and the rows need some
+450 CPU-minutes of it (the .ci/run of commit 7655338), so the row stays missed.
+
 Input read at the pin instead of the source
 -------------------------------------------
 

@@ -100,14 +100,14 @@ gives every row at each corner with its margin.
 | offset after calibration, stretch | +-0.25 mV | met, as above | same runs |
 | offset before trim | printed | -2.14 to +3.94 mV | same runs, trim 256 loaded with the half-LSB cell in |
 | offset with the 25 C trim held at -40 and 125 C | +-2 mV | -0.016 to +0.528 mV | drift bench, nominal devices, worst at tt and -40 C |
-| the same on the eight seeds at tt | +-2 mV | -0.208 to +0.240 mV on all 16 runs, before the held votes and the latch fixes; not rerun since | `make drift-seeds` (as `signoff sim`, -j 4) of 2026-12-21 on commit 949cc8b, 19:08 to 19:52 UTC |
+| the same on the eight seeds at tt | +-2 mV | -0.144 to +0.272 mV, all 16 runs tracked | `make drift-seeds` (as `signoff sim`, -j 8) of 2026-12-22 on commit afe1f25, 01:03 to 01:24 UTC, beside a coder run |
 | decision levels, segments 4 to 7 | 0.5 step | 0.034 step | levels bench, extracted array, fast_hot |
 | decision levels, segments 0 to 3 | 0.8 mV | 0.056 mV | levels bench, extracted array, fast_hot |
 | full-scale gain | +-0.2 dB | -0.071 dB | levels bench, extracted array, fast_hot |
 | the levels on the eight seeds at tt | 0.5 step, 0.8 mV, +-0.2 dB | 0.082 step, 0.159 mV, -0.067 dB with the 6-bit trim; not rerun since | `make levels-seeds` of 2026-12-21 on commit 641bb51 |
 | first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.977 to 0.983 units | levels bench |
 | each polarity's first level from zero input | 0.6 to 1.4 units | 0.87 to 1.05 positive, 0.91 to 1.08 negative | levels bench |
-| zero input coded zero, six frames on each of the eight seeds at tt | 0 frames | 0 of 48 | `make idle-seeds` of 2026-12-21 on commit 5a4b8a2, beside other runs |
+| zero input coded zero, six frames on each of the eight seeds at tt | 0 frames | 0 of 48; held top 34.9 to 39.0 uV above the input | `make idle-seeds` (as `signoff sim`, -j 8) of 2026-12-22 on commit afe1f25, 00:38 to 01:03 UTC, beside a coder run |
 | tone at -10 dBm0, worst distance outside the code's interval | 1 allowance | 0.331 | tone bench, tt, whole coder |
 | DC inputs in every segment and 1.7 % below the top of segments 4 to 7 | 1 allowance | 0.037 at slow_cold and fast_hot; at tt 0.037 over the 16 DC frames, but the run stopped at frame 16 (pending) | coder bench, whole coder |
 | zero input after the DC frames, four frames | 0 frames | 0 at slow_cold and fast_hot; tt not read (pending) | coder bench |
@@ -146,46 +146,50 @@ The array is 151.8 x 170.2 um (25,836 um2) with its dummy ring and buses
 (`doc/cap_array.png`), and the routed controller 97.4 x 97.4 um
 (`doc/dromu_ctrl.png`). The array's worst binary ratio error on the extraction is 0.03 %.
 The calibration votes on held samples, so the trim centres the decision that
-sets the idle code. In the cal core at tt the held sample sits about 37 uV above
-the tracked input at every opening, at reltol 3e-4, 1e-4 and 1e-5 alike, while
-the switch bench puts the switch's own pedestal at AGND at 3 to 5 uV. The cause
-is not isolated yet (`doc/failures.rst`, `signoff/pending` row held_shift_cause).
-The sign is the tracking decision, so the offset after calibration carries this
-shift, which is why it sits at +0.02 to +0.10 mV rather than about zero.
-With `make idle-seeds` (as `signoff sim`, -j 8, commit 5a4b8a2, 2026-12-21,
-20:58 to 21:21 UTC, beside other runs), zero input coded zero in all six frames
-of each of the eight seeds at tt, and the held top sat 35.2 to 38.7 uV above
-the input (the count and the held top, read from that run by the present
-`benches/idle_post.py`). signoff left that row unjudged, because all eight
-seeds gave the same count. The bench now prints the held top beside it.
+sets the idle code. In the whole-coder and cal-core benches the held sample sits
+about 36 uV above the tracked input at every opening. That is the solver's: it
+crosses the whole opening (the delay's output, the open latch, the series gate
+and the pedestal compensation) in one time point 15 to 90 ns long, and the same
+deck with 2000 forced time points 0.1 ns apart around one opening holds the top
+at +1.4 uV, within the switch bench's 3 to 5 uV (`doc/failures.rst`; pending row
+opening_step, since forcing those points at every opening would cost far more
+time than CI has). The sign is the tracking decision, so the offset after
+calibration carries this simulated shift, which is why it sits at +0.02 to
++0.10 mV rather than about zero; the circuit's should sit about 35 uV lower.
+With `make idle-seeds` (as `signoff sim`, -j 8, commit afe1f25, 2026-12-22,
+00:38 to 01:03 UTC, beside a coder run), zero input coded zero in all six frames
+of each of the eight seeds at tt, with the held top 34.9 to 39.0 uV above the
+input.
 
-Three solver traps were found and mended in the circuit this round
-(`doc/failures.rst`). The sampling switch's open latch set up to 0.25 us before
-its set input in every frame, in every bench, because the solver stepped across
-the slow crossing in the opening delay. It is now held clear from each rising
-clock edge until the delay has run. Its nodes, and those of the comparator's
-output latch, carry 14 fF each, which kept seed 7 at 125 C tracking in the
-drift bench. The comparator's output latch pulled both outputs low for a few
-ns near balance, which moved the array's rest level in the coder's zero-input
-frames. Each side of it is now gated by the other. `make drift-seeds` passed on
-all sixteen runs on commit 949cc8b, before the last two of these changes
-(-0.208 to +0.240 mV), and was not rerun on the final design. `make
-levels-seeds` was not run on it either (`signoff/pending`).
+Four solver traps were found and mended in the circuit (`doc/failures.rst`).
+The sampling switch's open latch set up to 0.25 us before its set input in every
+frame, in every bench, because the solver stepped across the slow crossing in
+the opening delay. It is now held clear from each rising clock edge until the
+delay has run. Its nodes, and those of the comparator's output latch, carry
+14 fF each, which kept seed 7 at 125 C tracking in the drift bench. The
+comparator's output latch pulled both outputs low for a few ns near balance,
+which moved the array's rest level in the coder's zero-input frames; each side
+of it is now gated by the other. Last, in the CI of commit 7655338 the coder
+bench at tt stopped at its first zero-input frame: the StrongARM, resolved and
+held with the clock high, was found in its other state 0.42 us after R7 between
+two time points, the rest level followed, and `top` was still 24 mV off at the
+opening. Each StrongARM output now carries 14 fF too, and the coder bench at tt
+coded all 20 frames (worst miss 0.037 allowance, zero input coded zero in all
+four idle frames; `signoff sim` on commit afe1f25, 2026-12-22). `make
+drift-seeds` on that commit tracked on all sixteen runs, -0.144 to +0.272 mV.
 
 The two missed rows are project rows on the sampling switch's device voltages.
 At fast_hot their limit equals the supply, so any device that a rail-to-rail
 edge drives sees the supply plus the edge's overshoot; each carries its three
-attempts as `out_of_reach` and stands in `signoff/pending` with its analysis.
+attempts as `out_of_reach` records (`doc/attempts/`) and stands in
+`signoff/pending` with its best figure.
 The whole `.ci/run` of commit 7655338 took 71 minutes of wall time and 499
 CPU-minutes alone on 8 cores, against 30 minutes and 200 CPU-minutes
 (`/usr/bin/time -v`; commit be3d3ca took 32 minutes and 217 CPU-minutes). The
-held votes, the finer trim and the latch fixes cost that time, and the row
-ci_time stays open in `signoff/pending`. The coder bench at tt stopped at its
-first zero-input frame. `top` tracked the input through R7, was kicked by about
-150 mV some 0.45 to 0.5 us after R7 with the switch still closed, and was 53.7 mV
-off just before the opening, so the frame reader refused the frame. The cause is
-not found yet. The tone bench at tt, and the coder bench at slow_cold and
-fast_hot, passed.
+held votes, the finer trim and the latch fixes cost that time. A profile of the
+coder deck puts four fifths of it in device evaluation, at about 16 ms a time
+point whatever the solver setting (`doc/failures.rst`), and the row ci_time
+stays open in `signoff/pending`.
 At the crossings of the ranges (ss at 1.62 V and -40 C, ff at 1.62 V and 125 C,
 and both process corners with the passives crossed) every block kept working
 and no row that held at the sign-off corners missed (`doc/crossings.rst`,
