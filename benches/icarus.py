@@ -7,16 +7,14 @@ import sys
 from frames import ROOT
 
 MODEL_SOURCES = ["model/dromu_model.sv", "model/dromu_params.sv", "rtl/dromu_ctrl.sv"]
-RUN_LIMIT_S = 600
 
 
 def run(run_dir, name, command):
     """Runs a tool from the project's root, keeps its output in NAME.log and stops
     the bench on a non-zero exit or an error in that output."""
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"{name} took over {RUN_LIMIT_S} s")
+    # No limit in seconds here, as in model_params.py: the bench's own time-out
+    # in signoff stops a run that hangs.
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
     with open(os.path.join(run_dir, f"{name}.log"), "w") as handle:
         handle.write(output)

@@ -14,7 +14,6 @@ NAMES = (["vref"] + [f"c{bit}" for bit in range(8)] + ["c_bias", "c_top"] + [f"t
          + ["offset", "trim_step", "half_lsb", "noise", "pedestal"])
 BOTTOMS = ["b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "bb"]
 TAPS = range(1, 16)
-RUN_LIMIT_S = 300
 
 # Toggle searches: the offset over a wide window, then trim 240 and 272 and the
 # half-LSB cell in a narrow one about it. The step is the mean over those 32
@@ -67,11 +66,10 @@ def simulate(name, text, wanted):
     path = os.path.join(run_dir, f"params_{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", path], cwd=run_dir, capture_output=True, text=True,
-                                timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        sys.exit(f"model parameters, {name}: ngspice took over {RUN_LIMIT_S} s")
+    # No limit in seconds here: a run's time follows the machine's load (one
+    # block run took over 300 s in a sweep of nine levels runs on 8 cores), and
+    # the bench's own time-out in signoff stops a run that hangs.
+    result = subprocess.run(["ngspice", "-b", path], cwd=run_dir, capture_output=True, text=True)
     output = result.stdout + result.stderr
     with open(os.path.join(run_dir, f"params_{name}.log"), "w") as handle:
         handle.write(output)
