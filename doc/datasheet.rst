@@ -151,7 +151,7 @@ bench's 100 kOhm and 50 pF on AGND included):
    * - corner
      - current
    * - tt
-     - 50.05 uA printed (limit 150 uA); the row is not judged, since the run stopped at frame 16
+     - 50.05 uA (limit 150 uA)
    * - slow_cold
      - 37.2 uA
    * - fast_hot
@@ -175,15 +175,13 @@ logic in Icarus, or from the routed controller. A row that is not met stays in
 shown under tt; the flow times the controller at the kit's own slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners (``doc/flow.rst``).
 
-The figures come from ``.ci/run`` on a fresh clone of commit 7655338 on
-2026-12-21 (21:22 to 22:34 UTC, alone on 8 cores), which ended SIGNOFF PASS for
-``signoff/cap_array.toml`` and SIGNOFF FAIL for ``signoff/dromu.toml``. The
-coder bench at tt stopped at its first zero-input frame, so ``ready``,
-``coder_every_corner``, ``supply_current`` and ``idle_code_zero`` show no
-figure here and stand in ``signoff/pending``. At slow_cold and fast_hot that
-bench gave a worst miss of 0.037 allowance, ``ready`` at 0.7959 ms and no
-non-zero idle frame. The two switch rows carried their attempts as text in a
-key that signoff reads as file names; that key is gone again.
+The figures come from ``.ci/run`` on a fresh clone of commit 6e94d9e on
+2026-12-22 (02:21 to 03:43 UTC, alone on 8 cores, with an empty HOME), which
+ended SIGNOFF PASS for ``signoff/cap_array.toml`` and SIGNOFF OPEN for
+``signoff/dromu.toml``: every row was measured, and the two rows it missed, on
+the sampling switch's device voltages, are recorded as out of reach with their
+attempts (``doc/attempts/``) and stand in ``signoff/pending``. The commits after
+6e94d9e change only the documents.
 
 .. include:: rows.rst
 
@@ -199,9 +197,9 @@ Model
 The real-number model (``doc/model.rst``) runs the controller itself around the
 analog part's equations, with capacitors from the extracted array and taps,
 comparator offset, trim step, half-LSB shift and pedestal from block runs at the
-corner (``doc/model_parameters.rst``). Its comparator noise (41 to 61 uV rms
+corner (``doc/model_parameters.rst``). Its comparator noise (41 to 57 uV rms
 over the corners) comes from ``.noise`` and is an estimate. It agrees with the
-transistors within 0.037 step above segment 3 and 0.067 mV below. On an 810 Hz
+transistors within 0.046 step above segment 3 and 0.038 mV below. On an 810 Hz
 tone of 2000 frames a level it gives the gain tracking and the SNDR that are
 too long to run on transistors:
 
@@ -210,6 +208,6 @@ too long to run on transistors:
 .. image:: sndr.png
 
 The SNDR falls short of the ideal coder's on the same samples by at most
-0.79 dB between +3 and -30 dBm0 (fast_hot; 0.61 dB at tt), within the stretch
+0.80 dB between +3 and -30 dBm0 (fast_hot; 0.61 dB at tt), within the stretch
 goal of 1 dB. The plots are drawn by ``doc/plots.py`` from the levels run at fast_hot
 and the model run at tt of the CI run above.

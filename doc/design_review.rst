@@ -185,7 +185,11 @@ array was extracted.
        held sample sits about 37 uV above the tracked input in the cal core,
        which is not yet isolated (``doc/failures.rst``).
      - Project rows ``idle_code_zero``, ``first_level_positive`` and
-       ``first_level_negative``; ``make idle-seeds`` and ``make levels-seeds``.
+       ``first_level_negative``; ``make idle-seeds`` (0 of 48 frames non-zero)
+       and ``make levels-seeds`` (first levels 0.56 to 1.42 units, seed 7
+       outside 0.6 to 1.4 and pending), both on commit afe1f25 (2026-12-22).
+       The 37 uV held shift is the solver's step across the opening; with the
+       opening resolved the held top sits at +1.4 uV (``doc/failures.rst``).
    * - 22
      - The sampling switch's open latch flipped between two time points on one
        drift seed. A deck of the cal core with the latch's nodes saved then
@@ -197,8 +201,9 @@ array was extracted.
      - 14 fF on each latch node, the open latch held clear from each rising
        edge until the opening delay has run, and each side of the comparator's
        output latch gated by the other.
-     - ``make drift-seeds``; the cal core deck at three solver settings
-       (``doc/failures.rst``).
+     - ``make drift-seeds``, all sixteen runs tracked, -0.144 to +0.272 mV
+       (commit afe1f25, 2026-12-22); the cal core deck at three solver
+       settings (``doc/failures.rst``).
    * - 23
      - The CI time had been measured beside other simulations.
      - minor

@@ -389,3 +389,28 @@ A real decision cannot come that late. At 0.40 mV between the preamp's outputs
 the latch resolved in about 5 ns, and its outputs parted with a time constant of
 about 0.6 ns, so a decision 0.4 us late would need a start some 650 time
 constants closer to balance, a factor of e^-650.
+
+Seed 7's first levels lie outside 0.6 to 1.4 units (open)
+---------------------------------------------------------
+
+``make levels-seeds`` on commit afe1f25 (2026-12-22) put each polarity's first
+level from zero input at 0.73 to 1.24 units on seven seeds at tt, and at 1.416
+positive and 0.558 negative on seed 7. The two add up to 1.97 units, as on the
+other seeds, so seed 7's held decision sits about 0.43 units (31 uV) off zero
+input rather than its first step being short. Its tracked offset after
+calibration was +0.066 mV. Less the simulated held shift of the opening (about
+36 uV, above), its held decision lies some 30 uV, one trim code, from zero input,
+where the other seven seeds left -18 to +14 uV. The calibration is a binary
+search by majority votes and assumes that every trim code moves the decision by
+about one step. Where the upper bits' mismatch spreads the step at one of the
+trim's major carries, the search can end a code away; that is the suspect, and it
+was not isolated. The row stands in ``signoff/pending`` with the sweep's figures.
+
+A model block run stopped on a limit in seconds
+-----------------------------------------------
+
+The same sweep's nominal run stopped because one of the model's block runs,
+sharing 8 cores with eight other levels runs and their own block runs, took
+over the 300 s that ``benches/model_params.py`` allowed it. A limit in seconds
+depends on the machine's load, so it is gone, as is the 600 s limit of the
+Icarus steps; signoff's time-out of each bench still stops a run that hangs.

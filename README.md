@@ -84,42 +84,41 @@ Icarus with parameters from block runs at the same corner, the logic rows from
 Icarus, and the flow rows from the routed controller. Unless a row says
 otherwise, a figure is the worst over the typical, slow_cold (ss, 1.62 V, -40 C)
 and fast_hot (ff, 1.98 V, 125 C) corners, from `.ci/run` on a fresh clone of
-commit 7655338 with an empty HOME, alone on 8 cores (2026-12-21, 21:22 to 22:34
-UTC). Its `signoff run signoff/cap_array.toml` ended SIGNOFF PASS. Its
-`signoff run signoff/dromu.toml` ended SIGNOFF FAIL, for two reasons. The two
-switch rows carried their attempts as `out_of_reach` text, which signoff reads
-as file names, so that key was taken out again. The coder bench at tt stopped at
-its first zero-input frame (below), and its four rows now stand in
-`signoff/pending`. No CI has run on the commits after 7655338, which change only
-that key, the pending list and the documents. The datasheet (`doc/datasheet.rst`)
+commit 6e94d9e with an empty HOME, alone on 8 cores (2026-12-22, 02:21 to 03:43
+UTC). It exited 0: `signoff run signoff/cap_array.toml` ended SIGNOFF PASS, and
+`signoff run signoff/dromu.toml` SIGNOFF OPEN, with every row measured and the
+two rows that it missed, on the sampling switch's device voltages, recorded as
+out of reach and in `signoff/pending`. No CI has run on the commits after
+6e94d9e, which change only the documents. The datasheet (`doc/datasheet.rst`)
 gives every row at each corner with its margin.
 
 | row | limit | figure | where it comes from |
 |---|---|---|---|
-| offset after calibration | +-0.5 mV | +0.022 to +0.098 mV | cal bench, 8 mismatch seeds at each corner, extracted array; the sign carries the held shift |
+| offset after calibration | +-0.5 mV | +0.006 to +0.130 mV | cal bench, 8 mismatch seeds at each corner, extracted array; the sign carries the simulated held shift (below) |
 | offset after calibration, stretch | +-0.25 mV | met, as above | same runs |
-| offset before trim | printed | -2.14 to +3.94 mV | same runs, trim 256 loaded with the half-LSB cell in |
-| offset with the 25 C trim held at -40 and 125 C | +-2 mV | -0.016 to +0.528 mV | drift bench, nominal devices, worst at tt and -40 C |
+| offset before trim | printed | -2.08 to +3.94 mV | same runs, trim 256 loaded with the half-LSB cell in |
+| offset with the 25 C trim held at -40 and 125 C | +-2 mV | +0.016 to +0.080 mV | drift bench, nominal devices, worst at slow_cold and -40 C |
 | the same on the eight seeds at tt | +-2 mV | -0.144 to +0.272 mV, all 16 runs tracked | `make drift-seeds` (as `signoff sim`, -j 8) of 2026-12-22 on commit afe1f25, 01:03 to 01:24 UTC, beside a coder run |
-| decision levels, segments 4 to 7 | 0.5 step | 0.034 step | levels bench, extracted array, fast_hot |
-| decision levels, segments 0 to 3 | 0.8 mV | 0.056 mV | levels bench, extracted array, fast_hot |
+| decision levels, segments 4 to 7 | 0.5 step | 0.036 step | levels bench, extracted array, slow_cold |
+| decision levels, segments 0 to 3 | 0.8 mV | 0.061 mV | levels bench, extracted array, slow_cold |
 | full-scale gain | +-0.2 dB | -0.071 dB | levels bench, extracted array, fast_hot |
-| the levels on the eight seeds at tt | 0.5 step, 0.8 mV, +-0.2 dB | 0.082 step, 0.159 mV, -0.067 dB with the 6-bit trim; not rerun since | `make levels-seeds` of 2026-12-21 on commit 641bb51 |
-| first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.977 to 0.983 units | levels bench |
-| each polarity's first level from zero input | 0.6 to 1.4 units | 0.87 to 1.05 positive, 0.91 to 1.08 negative | levels bench |
+| the levels on the eight seeds at tt | 0.5 step, 0.8 mV, +-0.2 dB | 0.040 step, 0.070 mV, -0.067 dB | `make levels-seeds` (as `signoff sim`, -j 8) of 2026-12-22 on commit afe1f25, 01:24 to 02:18 UTC; its nominal run stopped on a 300 s limit of a model block run under the load, since removed |
+| each polarity's first level from zero input, eight seeds at tt | 0.6 to 1.4 units | 0.73 to 1.42 positive, 0.56 to 1.24 negative; seed 7 missed (1.416 and 0.558, pending) | same sweep |
+| first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.977 to 0.990 units | levels bench |
+| each polarity's first level from zero input | 0.6 to 1.4 units | 0.65 to 1.07 positive, 0.91 to 1.30 negative (both worst at slow_cold) | levels bench |
 | zero input coded zero, six frames on each of the eight seeds at tt | 0 frames | 0 of 48; held top 34.9 to 39.0 uV above the input | `make idle-seeds` (as `signoff sim`, -j 8) of 2026-12-22 on commit afe1f25, 00:38 to 01:03 UTC, beside a coder run |
-| tone at -10 dBm0, worst distance outside the code's interval | 1 allowance | 0.331 | tone bench, tt, whole coder |
-| DC inputs in every segment and 1.7 % below the top of segments 4 to 7 | 1 allowance | 0.037 at slow_cold and fast_hot; at tt 0.037 over the 16 DC frames, but the run stopped at frame 16 (pending) | coder bench, whole coder |
-| zero input after the DC frames, four frames | 0 frames | 0 at slow_cold and fast_hot; tt not read (pending) | coder bench |
-| ready after reset | 1 ms | 0.80 ms (tt not judged, pending) | coder bench |
-| supply current while converting | 150 uA at tt | 50.05 uA printed at tt, row not judged (pending); 37.2 at slow_cold, 75.9 at fast_hot | coder bench |
+| tone at -10 dBm0, worst distance outside the code's interval | 1 allowance | 0.333 | tone bench, tt, whole coder |
+| DC inputs in every segment and 1.7 % below the top of segments 4 to 7 | 1 allowance | 0.037 at every corner | coder bench, whole coder |
+| zero input after the DC frames, four frames | 0 frames | 0 at every corner | coder bench |
+| ready after reset | 1 ms | 0.80 ms | coder bench |
+| supply current while converting | 150 uA at tt | 50.05 uA at tt; 37.2 at slow_cold, 75.9 at fast_hot | coder bench |
 | AGND loop phase margin | 60 deg | 62.0 deg | agnd_loop bench, fed from the bias block, 50 pF alone at fast_hot |
 | AGND loop gain margin | 10 dB | 29.0 dB | agnd_loop bench |
 | bias trim loop phase margin | 60 deg | 76.2 deg | bias_loop bench, fast_hot |
 | bias trim loop gain margin | 10 dB | 15.6 dB | bias_loop bench, fast_hot |
 | bias and AGND settled after a 20 us ramp | 200 us | 25.1 us | startup bench, slow_cold |
-| calibration after a supply ramp, latch tilted set | +-0.5 mV | +0.066 mV | power_up bench, slow_cold |
-| calibration after a reset in a frame's hold | +-0.5 mV | +0.038 mV | reset bench, tt |
+| calibration after a supply ramp, latch tilted set | +-0.5 mV | -0.002 mV | power_up bench, slow_cold |
+| calibration after a reset in a frame's hold | +-0.5 mV | +0.042 mV | reset bench, tt |
 | sampling path resistance at slow_cold | 5 kOhm | 0.91 kOhm (AGND leg 1.20) | switch bench |
 | hold droop at fast_hot | 0.1 mV | 0.013 mV | switch bench |
 | pedestal | 0.05 mV | 0.021 mV | switch bench |
@@ -128,16 +127,16 @@ gives every row at each corner with its margin.
 | worst gate to bulk of an off device at fast_hot | 1.98 V | 1.9805 V, missed | switch bench |
 | parasitic of `top` in the drawn array | 120 fF | 38.3 fF | `signoff/cap_array.toml`, every corner |
 | gain tracking, 810 Hz from +3 to -40 dBm0 | 0.1 dB | 0.036 dB (tt) | model bench, 2000 frames a level |
-| SNDR shortfall against an ideal mu-law coder, +3 to -30 dBm0, stretch | 1 dB | 0.61 dB at tt, 0.59 at slow_cold, 0.79 at fast_hot, met | model bench |
+| SNDR shortfall against an ideal mu-law coder, +3 to -30 dBm0, stretch | 1 dB | 0.61 dB at tt, 0.58 at slow_cold, 0.80 at fast_hot, met | model bench |
 | model against transistors, segments 4 to 7 | 0.5 step | 0.046 step (fast_hot) | levels bench, model against the extracted array |
-| model against transistors, segments 0 to 3 | 0.3 mV | 0.040 mV (fast_hot) | levels bench |
+| model against transistors, segments 0 to 3 | 0.3 mV | 0.038 mV (fast_hot) | levels bench |
 | controller's testbench around the model, codes outside their allowance | 0 | 0 of 1866 | rtl_bench, model with `model/nominal.params` in Icarus |
 | controller outputs unknown after reset | 0 | 0 | reset_x, the same |
 | the controller through the stock flow | 0 violations, slack at least 0 | 0 violations; setup 5.96 ns slow, 8.62 ns fast; hold 0.54 ns slow, 0.13 ns fast | flow bench, routed layout (`doc/flow.rst`) |
 
 The model takes its capacitors from the extracted array, its taps, offset, trim
 step, half-LSB shift and pedestal from block runs of the schematics, and its
-comparator noise (41 to 61 uV rms) from `.noise`, which is an estimate
+comparator noise (41 to 57 uV rms) from `.noise`, which is an estimate
 (`doc/model_parameters.rst`). The SNDR shortfall is a stretch row and is printed
 only. With the finer trim and the held votes it is now within its 1 dB at every
 corner, where the 6-bit trim left it 1.7 to 2.2 dB short.
@@ -154,8 +153,8 @@ deck with 2000 forced time points 0.1 ns apart around one opening holds the top
 at +1.4 uV, within the switch bench's 3 to 5 uV (`doc/failures.rst`; pending row
 opening_step, since forcing those points at every opening would cost far more
 time than CI has). The sign is the tracking decision, so the offset after
-calibration carries this simulated shift, which is why it sits at +0.02 to
-+0.10 mV rather than about zero; the circuit's should sit about 35 uV lower.
+calibration carries this simulated shift, which is why it sits at +0.006 to
++0.130 mV rather than about zero; the circuit's should sit about 35 uV lower.
 With `make idle-seeds` (as `signoff sim`, -j 8, commit afe1f25, 2026-12-22,
 00:38 to 01:03 UTC, beside a coder run), zero input coded zero in all six frames
 of each of the eight seeds at tt, with the held top 34.9 to 39.0 uV above the
@@ -183,13 +182,14 @@ At fast_hot their limit equals the supply, so any device that a rail-to-rail
 edge drives sees the supply plus the edge's overshoot; each carries its three
 attempts as `out_of_reach` records (`doc/attempts/`) and stands in
 `signoff/pending` with its best figure.
-The whole `.ci/run` of commit 7655338 took 71 minutes of wall time and 499
+The whole `.ci/run` of commit 6e94d9e took 81 min 49 s of wall time and 571
 CPU-minutes alone on 8 cores, against 30 minutes and 200 CPU-minutes
-(`/usr/bin/time -v`; commit be3d3ca took 32 minutes and 217 CPU-minutes). The
-held votes, the finer trim and the latch fixes cost that time. A profile of the
-coder deck puts four fifths of it in device evaluation, at about 16 ms a time
-point whatever the solver setting (`doc/failures.rst`), and the row ci_time
-stays open in `signoff/pending`.
+(`/usr/bin/time -v`: 34102 s user, 143 s system); commit 7655338 took 71
+minutes and 499 CPU-minutes, and be3d3ca 32 minutes and 217. The held votes, the
+finer trim and the latch fixes cost that time. A profile of the coder deck puts
+four fifths of it in device evaluation, at about 16 ms a time point whatever the
+solver setting (`doc/failures.rst`), and the row ci_time stays open in
+`signoff/pending`.
 At the crossings of the ranges (ss at 1.62 V and -40 C, ff at 1.62 V and 125 C,
 and both process corners with the passives crossed) every block kept working
 and no row that held at the sign-off corners missed (`doc/crossings.rst`,
