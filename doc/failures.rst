@@ -339,9 +339,10 @@ votes on held samples, so in simulation and in the circuit alike the trim
 centres the decision that sets the idle code, with whatever pedestal there is.
 The tracked offset in the cal rows carries the simulated 35 uV, so the circuit's
 offset after calibration should sit about 35 uV lower than those figures. The
-breakpoints cost 9000 time points for one opening, far more than CI can spend
-at every opening, so the benches keep the default steps and the figures name
-this (``signoff/pending``, row ``opening_step``).
+breakpoints cost some 8800 time points for one opening (15289 up to 380 us
+against 6452 without them), far more than CI can spend at every opening, so the
+benches keep the default steps and the figures name this (``signoff/pending``,
+row ``opening_step``).
 
 The comparator's output latch glitched near balance
 ---------------------------------------------------
