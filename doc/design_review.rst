@@ -182,8 +182,8 @@ array was extracted.
      - A 9-bit trim of about 29 uV a code over +-7.4 mV. The calibration votes
        on held samples (two clocks a vote, 39 votes, ``ready`` still at 102
        clocks), so the trim centres the decision that sets the idle code. The
-       held sample sits about 37 uV above the tracked input in the cal core,
-       which is not yet isolated (``doc/failures.rst``).
+       held sample sits about 37 uV above the tracked input in the cal core
+       (``doc/failures.rst``).
      - Project rows ``idle_code_zero``, ``first_level_positive`` and
        ``first_level_negative``; ``make idle-seeds`` (0 of 48 frames non-zero)
        and ``make levels-seeds`` (first levels 0.56 to 1.42 units, seed 7
