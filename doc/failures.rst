@@ -103,7 +103,9 @@ alone): 1368 time points, of them 349 rejected, 9449 Newton iterations, and
 20 or 40 Newton iterations a point (itl4) gave the very same 9449 iterations, so
 no point fails to converge; abstol at 1e-10 took 4 % fewer. Gear and chgtol at
 1e-15 took more points. Bypass took 28 % off the time, with the cost to
-microvolt settling recorded above. With 3024 equations
+microvolt settling recorded above. With 3024 equations and 498 transistors
+(145 in the sampling switch, 135 in the nine DAC switches, 129 in the comparator,
+45 in the string's tap mux, 44 in the rest; counted from the run's netlist)
 a point costs about 16 ms whatever the setting, and the rows need some
 450 CPU-minutes of it (the .ci/run of commit 7655338), so the row stays missed.
 
