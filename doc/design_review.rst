@@ -187,7 +187,8 @@ array was extracted.
      - Project rows ``idle_code_zero``, ``first_level_positive`` and
        ``first_level_negative``; ``make idle-seeds`` (0 of 48 frames non-zero)
        and ``make levels-seeds`` (first levels 0.56 to 1.42 units, seed 7
-       outside 0.6 to 1.4 and pending), both on commit afe1f25 (2026-12-22).
+       outside 0.6 to 1.4 and pending), both on commit afe1f25 (2026-12-22;
+       schematic blocks with the extracted array).
        The 37 uV held shift is the solver's step across the opening; with the
        opening resolved the held top sits at +1.4 uV (``doc/failures.rst``).
    * - 22
@@ -202,7 +203,8 @@ array was extracted.
        edge until the opening delay has run, and each side of the comparator's
        output latch gated by the other.
      - ``make drift-seeds``, all sixteen runs tracked, -0.144 to +0.272 mV
-       (commit afe1f25, 2026-12-22); the cal core deck at three solver
+       (commit afe1f25, 2026-12-22, schematic blocks with the extracted
+       array); the cal core deck at three solver
        settings (``doc/failures.rst``).
    * - 23
      - The CI time had been measured beside other simulations.

@@ -326,7 +326,7 @@ bench, which holds the sampling switch alone on a capacitor, puts its pedestal
 at AGND at 3 to 5 uV at the three corners.
 
 The cause is the solver (2026-12-22). In the whole coder at tt with the trim
-loaded (the deck of the zero-input kick below, 14 fF on the StrongARM outputs),
+loaded (schematic blocks with the extracted array) (the deck of the zero-input kick below, 14 fF on the StrongARM outputs),
 the time point before each opening lay 15 to 90 ns before it: ``ck_late``, the
 open latch, the series gate's fall and the pedestal compensation all happened
 inside one step, and the held top sat 36.1 to 36.7 uV above zero input. With
@@ -375,7 +375,7 @@ reader refused the frame. Two decks of the whole coder with the reset trim code
 With the code that the coder's own calibration found at tt (254; a run of the
 coder deck to 0.81 ms), the same deck, a -0.571 V frame and then 0 V, showed the
 kick in every zero-input frame (``signoff sim`` of a scratch deck at tt,
-2026-12-22). At each R7 the StrongARM resolved negative within 5 ns, as at R1
+schematic blocks with the extracted array, 2026-12-22). At each R7 the StrongARM resolved negative within 5 ns, as at R1
 to R6, and held with ``ck`` high. Between two time points 378.6 and 424.1 ns
 after the edge it was then found in the other state, with its inputs steady
 (``pre_n`` - ``pre_p`` at +0.40 mV). ``q`` and ``out`` followed, the rest level
@@ -396,7 +396,8 @@ constants closer to balance, a factor of e^-650.
 Seed 7's first levels lie outside 0.6 to 1.4 units (open)
 ---------------------------------------------------------
 
-``make levels-seeds`` on commit afe1f25 (2026-12-22) put each polarity's first
+``make levels-seeds`` on commit afe1f25 (2026-12-22; schematic blocks with the
+extracted array) put each polarity's first
 level from zero input at 0.73 to 1.24 units on seven seeds at tt, and at 1.416
 positive and 0.558 negative on seed 7. The two add up to 1.97 units, as on the
 other seeds, so seed 7's held decision sits about 0.43 units (31 uV) off zero

@@ -98,15 +98,15 @@ gives every row at each corner with its margin.
 | offset after calibration, stretch | +-0.25 mV | met, as above | same runs |
 | offset before trim | printed | -2.08 to +3.94 mV | same runs, trim 256 loaded with the half-LSB cell in |
 | offset with the 25 C trim held at -40 and 125 C | +-2 mV | +0.016 to +0.080 mV | drift bench, nominal devices, worst at slow_cold and -40 C |
-| the same on the eight seeds at tt | +-2 mV | -0.144 to +0.272 mV, all 16 runs tracked | `make drift-seeds` (as `signoff sim`, -j 8) of 2026-12-22 on commit afe1f25, 01:03 to 01:24 UTC, beside a coder run |
+| the same on the eight seeds at tt | +-2 mV | -0.144 to +0.272 mV, all 16 runs tracked | `make drift-seeds` (as `signoff sim`, -j 8; schematic blocks, extracted array) of 2026-12-22 on commit afe1f25, 01:03 to 01:24 UTC, beside a coder run |
 | decision levels, segments 4 to 7 | 0.5 step | 0.036 step | levels bench, extracted array, slow_cold |
 | decision levels, segments 0 to 3 | 0.8 mV | 0.061 mV | levels bench, extracted array, slow_cold |
 | full-scale gain | +-0.2 dB | -0.071 dB | levels bench, extracted array, fast_hot |
-| the levels on the eight seeds at tt | 0.5 step, 0.8 mV, +-0.2 dB | 0.040 step, 0.070 mV, -0.067 dB | `make levels-seeds` (as `signoff sim`, -j 8) of 2026-12-22 on commit afe1f25, 01:24 to 02:18 UTC; its nominal run stopped on a 300 s limit of a model block run under the load, since removed |
+| the levels on the eight seeds at tt | 0.5 step, 0.8 mV, +-0.2 dB | 0.040 step, 0.070 mV, -0.067 dB | `make levels-seeds` (as `signoff sim`, -j 8; schematic blocks, extracted array) of 2026-12-22 on commit afe1f25, 01:24 to 02:18 UTC; its nominal run stopped on a 300 s limit of a model block run under the load, since removed |
 | each polarity's first level from zero input, eight seeds at tt | 0.6 to 1.4 units | 0.73 to 1.42 positive, 0.56 to 1.24 negative; seed 7 missed (1.416 and 0.558, pending) | same sweep |
 | first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.977 to 0.990 units | levels bench |
 | each polarity's first level from zero input | 0.6 to 1.4 units | 0.65 to 1.07 positive, 0.91 to 1.30 negative (both worst at slow_cold) | levels bench |
-| zero input coded zero, six frames on each of the eight seeds at tt | 0 frames | 0 of 48; held top 34.9 to 39.0 uV above the input | `make idle-seeds` (as `signoff sim`, -j 8) of 2026-12-22 on commit afe1f25, 00:38 to 01:03 UTC, beside a coder run |
+| zero input coded zero, six frames on each of the eight seeds at tt | 0 frames | 0 of 48; held top 34.9 to 39.0 uV above the input | `make idle-seeds` (as `signoff sim`, -j 8; schematic blocks, extracted array) of 2026-12-22 on commit afe1f25, 00:38 to 01:03 UTC, beside a coder run |
 | tone at -10 dBm0, worst distance outside the code's interval | 1 allowance | 0.333 | tone bench, tt, whole coder |
 | DC inputs in every segment and 1.7 % below the top of segments 4 to 7 | 1 allowance | 0.037 at every corner | coder bench, whole coder |
 | zero input after the DC frames, four frames | 0 frames | 0 at every corner | coder bench |
@@ -150,12 +150,14 @@ about 36 uV above the tracked input at every opening. That is the solver's: it
 crosses the whole opening (the delay's output, the open latch, the series gate
 and the pedestal compensation) in one time point 15 to 90 ns long, and the same
 deck with 2000 forced time points 0.1 ns apart around one opening holds the top
-at +1.4 uV, within the switch bench's 3 to 5 uV (`doc/failures.rst`; pending row
+at +1.4 uV (scratch decks of the whole coder at tt, schematic blocks with the
+extracted array, 2026-12-22), within the switch bench's 3 to 5 uV (`doc/failures.rst`; pending row
 opening_step, since forcing those points at every opening would cost far more
 time than CI has). The sign is the tracking decision, so the offset after
 calibration carries this simulated shift, which is why it sits at +0.006 to
 +0.130 mV rather than about zero; the circuit's should sit about 35 uV lower.
-With `make idle-seeds` (as `signoff sim`, -j 8, commit afe1f25, 2026-12-22,
+With `make idle-seeds` (as `signoff sim`, -j 8, schematic blocks with the
+extracted array, commit afe1f25, 2026-12-22,
 00:38 to 01:03 UTC, beside a coder run), zero input coded zero in all six frames
 of each of the eight seeds at tt, with the held top 34.9 to 39.0 uV above the
 input.
@@ -174,7 +176,8 @@ held with the clock high, was found in its other state 0.42 us after R7 between
 two time points, the rest level followed, and `top` was still 24 mV off at the
 opening. Each StrongARM output now carries 14 fF too, and the coder bench at tt
 coded all 20 frames (worst miss 0.037 allowance, zero input coded zero in all
-four idle frames; `signoff sim` on commit afe1f25, 2026-12-22). `make
+four idle frames; `signoff sim` on commit afe1f25, 2026-12-22, schematic blocks with
+the extracted array). `make
 drift-seeds` on that commit tracked on all sixteen runs, -0.144 to +0.272 mV.
 
 The two missed rows are project rows on the sampling switch's device voltages.
