@@ -204,11 +204,12 @@ xholdq q vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xholdqb qb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * STRONGARM OUTPUT HOLD
-* With ck high the resolved latch held its state only through its own node
-* charge, and at zero input the solver once found it in the other state 0.42 us
-* after the strobe, with its inputs steady; the rest level then moved too late
-* to settle before the opening. 14 fF on each output, a third more than its own,
-* keeps the decision through the long steps and slows it by 0.3 ns.
+* The resolved latch holds its state through its cross-coupled pair while ck
+* is high, yet at zero input the solver once found it in the other state
+* between two time points 0.42 us after the strobe, with its inputs steady; the
+* rest level then moved too late to settle before the opening. 14 fF on each
+* output, about a third more than its own estimated load, keeps the decision
+* through the long steps and slows it by 0.3 ns.
 xholdlatn lat_n vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; 14 fF, over the latch
 xholdlatp lat_p vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 ; 14 fF, over the latch
 
