@@ -181,7 +181,8 @@ ended SIGNOFF PASS for ``signoff/cap_array.toml`` and SIGNOFF OPEN for
 ``signoff/dromu.toml``: every row was measured, and the two rows it missed, on
 the sampling switch's device voltages, are recorded as out of reach with their
 attempts (``doc/attempts/``) and stand in ``signoff/pending``. The commits after
-6e94d9e change only the documents.
+6e94d9e change only the documents and one comment in
+``spice/comparator.spice``.
 
 .. include:: rows.rst
 

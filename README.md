@@ -89,7 +89,8 @@ UTC). It exited 0: `signoff run signoff/cap_array.toml` ended SIGNOFF PASS, and
 `signoff run signoff/dromu.toml` SIGNOFF OPEN, with every row measured and the
 two rows that it missed, on the sampling switch's device voltages, recorded as
 out of reach and in `signoff/pending`. No CI has run on the commits after
-6e94d9e, which change only the documents. The datasheet (`doc/datasheet.rst`)
+6e94d9e, which change only the documents and one comment in
+`spice/comparator.spice`. The datasheet (`doc/datasheet.rst`)
 gives every row at each corner with its margin.
 
 | row | limit | figure | where it comes from |
