@@ -51,7 +51,7 @@ build/tb/reset_x.vvp: tb/reset_x.sv $(MODEL)
 	mkdir -p build/tb
 	$(IVERILOG) -o $@ $< $(MODEL)
 
-model: build/model/tone_tb.vvp build/model/levels_tb.vvp build/tb/rtl_bench.vvp build/tb/reset_x.vvp
+model: build/model/tone_tb.vvp build/model/idle_tb.vvp build/model/levels_tb.vvp build/tb/rtl_bench.vvp build/tb/reset_x.vvp
 
 rtl-bench: build/tb/rtl_bench.vvp
 	vvp -n $< +params=$(PARAMS)
@@ -70,7 +70,7 @@ signoff: all
 	  signoff run $$config || exit 1; \
 	done
 
-# The model's gain tracking with the nominal parameters takes seconds, the
+# The model's tone and idle sweeps with the nominal parameters take about a minute, the
 # transistor tone at tt some twenty minutes.
 gain: model
 	python3 benches/model.py --params model/nominal.params

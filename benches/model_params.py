@@ -8,10 +8,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from decks import header, read
-from frames import ROOT
+from frames import CLOCK_S, ROOT
 
 NAMES = (["vref"] + [f"c{bit}" for bit in range(8)] + ["c_bias", "c_top"] + [f"tap{tap}" for tap in range(1, 16)]
-         + ["offset", "trim_step", "half_lsb", "noise", "pedestal"])
+         + ["offset", "trim_step", "half_lsb", "noise", "pedestal", "pedestal_pos", "pedestal_neg", "ktc"])
 BOTTOMS = ["b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "bb"]
 TAPS = range(1, 16)
 
@@ -22,9 +22,15 @@ OFFSET_WINDOW_V = 16e-3
 WINDOW_V = 1e-3
 RESOLUTION_V = 0.25e-6
 
-run_dir = os.environ["SIGNOFF_DIR"]
-vdd = float(os.environ["SIGNOFF_VDD"])
-corner = os.environ.get("SIGNOFF_CORNER", "?")
+BOLTZMANN_J_PER_K = 1.380649e-23
+
+# The benches that import this file use read_params and extract, which runs it
+# in a process of its own, so only that process reads the corner.
+if __name__ == "__main__":
+    run_dir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    temperature_c = float(os.environ["SIGNOFF_TEMP"])
 
 
 def trim_lines(code, half):
@@ -214,7 +220,8 @@ def string():
 # COMPARATOR
 # Each probe is one decision from rest: the operating point with the switch
 # off, the vin leg tracking from 50 ns, and the clock's first rising edge at
-# 1 us, 20 time constants of the path later. The input is vin minus AGND.
+# 8 us. The preamp's filter pole (0.4 to 0.5 MHz) needs that long to settle to
+# the microvolt from the jump in top. The input is vin minus AGND.
 # Sources and loads are those of the bench harness, with an earlier edge.
 def harness(rise_s):
     return "\n".join([
@@ -228,8 +235,8 @@ def harness(rise_s):
     ])
 
 
-PROBE_RISE_S = 1e-6
-PROBE_READ_S = 1.4e-6
+PROBE_RISE_S = 8e-6
+PROBE_READ_S = 8.4e-6
 
 
 def search(name, code, half, centre, width):
@@ -284,46 +291,80 @@ def search(name, code, half, centre, width):
 
 
 # PEDESTAL
-# The switch tracks AGND from 0.2 us with the plates resting on vref, is armed
-# at 1 us and opens after the strobe at 3.9 us, as at R7. The pedestal is top
-# 1 us after the series gate is down less top 20 ns before the command, both
-# taken against AGND because meas keeps only seven digits. At slow_cold the
-# gate is down before the command is, so both are timed from the strobe.
-def pedestal():
-    array_nets = " ".join("vref" for _ in BOTTOMS)
+# The switch tracks AGND from 0.2 us, is armed 1 us after the second falling
+# edge and opens after the third strobe, as at R7 or at a calibration vote. The
+# pedestal is top 0.1 us before the next falling edge less top 20 ns before the
+# open command, both taken against AGND because meas keeps only seven digits.
+# At slow_cold the gate is down before the command is, so the command and the
+# opening are both timed from the strobe.
+#
+# Each opening rests the plates as rtl/dromu_ctrl.sv does: after a positive
+# decision the binary plates on vref and the bias capacitor on t15, after a
+# negative one on vss and t1. The calibration tracks on the AGND leg with all
+# nine parked on the mid tap.
+#
+# In this run at tt, top starts 0.18 V below AGND at the operating point, and
+# parked plates, behind some 38 kOhm of string, follow with a time constant near
+# 1 us while top tracks, so the opening waits for the third strobe. The AGND leg
+# kicks AGND by some 30 uV at the opening, which took 2 us to recover at tt, so
+# the read waits for the end of the clock's high half.
+OPENINGS = {
+    "pedestal": ("trk_agnd", "tap", 8),       # calibration vote
+    "pedestal_pos": ("trk_vin", "vref", 15),  # R7 after a positive decision
+    "pedestal_neg": ("trk_vin", "vss", 1),    # R7 after a negative one
+}
+LEGS = {"vref": ("{vdd}", "{vdd}", "0"), "vss": ("0", "0", "0"), "tap": ("0", "{vdd}", "{vdd}")}  # s_vref s_vss_n s_tap
+OPEN_STROBE = 3
+
+
+def rest_lines(plates, tap):
+    lines = ["xstring vref tap " + " ".join(f"ts{index}" for index in TAPS) + " vdd 0 rstring"]
+    lines += [f"vts{index} ts{index} 0 {0 if index == tap else '{vdd}'}" for index in TAPS]
+    for index, name in enumerate(BOTTOMS):
+        selects = LEGS["tap" if name == "bb" else plates]
+        lines.append(f"xsw{index} {name} vref tap sr{index} sg{index} st{index} vdd 0 dac_switch")
+        lines += [f"v{kind}{index} {kind}{index} 0 {level}" for kind, level in zip(("sr", "sg", "st"), selects)]
+    return lines
+
+
+def pedestal(name):
+    leg, plates, tap = OPENINGS[name]
+    track = {"trk_vin": "0", "trk_agnd": "0", leg: "pwl(0 0 0.2u 0 0.205u {vdd})"}
+    armed_s = (OPEN_STROBE - 1) * CLOCK_S + 1e-6
     body = "\n".join([
         read(ROOT, "benches", "harness.spice"),
         CORE,
-        f"xarray top {array_nets} 0 cap_array",
+        f"xarray top {' '.join(BOTTOMS)} 0 cap_array",
+        *rest_lines(plates, tap),
         "bsig vin_s 0 v=v(agnd)",
-        "vtrk trk_vin 0 pwl(0 0 0.2u 0 0.205u {vdd})",
-        "vtrka trk_agnd 0 0",
-        "varm arm 0 pwl(0 0 1u 0 1.005u {vdd} 7.8225u {vdd} 7.8275u 0)",
+        f"vtrk trk_vin 0 {track['trk_vin']}",
+        f"vtrka trk_agnd 0 {track['trk_agnd']}",
+        f"varm arm 0 pwl(0 0 {armed_s:.6g} 0 {armed_s + 5e-9:.6g} {{vdd}})",
         *trim_lines(256, 0),
     ])
     control = "\n".join([
         f"let half = {vdd / 2}",
-        "tran 10n 6u",
-        "meas tran strobe when v(ck)=$&half rise=1",
+        f"tran 10n {OPEN_STROBE * CLOCK_S - 40e-9:.6g}",
+        f"meas tran strobe when v(ck)=$&half rise={OPEN_STROBE}",
         "meas tran command when v(xsample.series_off)=$&half rise=1 td=$&strobe",
         "let gate_drive = v(xsample.xseries.gate) - v(top)",
         "meas tran opened when gate_drive=$&half fall=1 td=$&strobe",
         "let before = command - 20n",
-        "let after = opened + 1u",
+        f"let after = strobe + {CLOCK_S / 2 - 100e-9:.6g}",
         "let top_rel = v(top) - v(agnd)",
         "meas tran top_before find top_rel at=$&before",
         "meas tran top_after find top_rel at=$&after",
         "let pedestal = top_after - top_before",
-        "let open_us = opened*1e6",
+        "let open_us = (opened - strobe)*1e6",
         "print pedestal open_us",
     ])
     # Tens of uV on 1 V: the tolerances of the switch bench.
-    values = simulate("pedestal", deck("pedestal of the sampling switch", body, control,
-                                       ".option reltol=1e-5 vntol=1e-10 abstol=1e-15"),
+    values = simulate(name, deck(f"{name} of the sampling switch, {leg} with the plates on {plates}", body, control,
+                                 ".option reltol=1e-5 vntol=1e-10 abstol=1e-15"),
                       ["pedestal", "open_us"])
-    if not 4.0 < values["open_us"] < 5.5:
-        sys.exit(f"model parameters, pedestal: the switch opened at {values['open_us']:.2f} us, not after the strobe")
-    return values
+    if not 0.1 < values["open_us"] < 1.6:
+        sys.exit(f"model parameters, {name}: the switch opened {values['open_us']:.2f} us after the strobe")
+    return values["pedestal"]
 
 
 def read_params(path):
@@ -363,22 +404,28 @@ def main():
     # The block runs are independent but for the three narrow searches, which are
     # centred on the offset; each group runs side by side, one ngspice a run.
     with ThreadPoolExecutor(5) as pool:
-        first = [pool.submit(run) for run in (array, loads, string, pedestal,
+        first = [pool.submit(run) for run in (array, loads, string,
                                               lambda: search("offset", 256, 0, 0.0, OFFSET_WINDOW_V))]
-        capacitors, on_top, taps, held, offset = [future.result() for future in first]
+        held = {name: pool.submit(pedestal, name) for name in OPENINGS}
+        capacitors, on_top, taps, offset = [future.result() for future in first]
         second = [pool.submit(search, name, code, half, offset, WINDOW_V)
                   for name, code, half in (("trim_below", 240, 0), ("trim_above", 272, 0), ("half_lsb", 256, 1))]
         below, above, half_in = [future.result() for future in second]
+        pedestals = [(name, future.result()) for name, future in held.items()]
 
     bottoms = sum(capacitors[f"c_{name}"] for name in BOTTOMS)
     array_top = capacitors["c_total"] - bottoms
     if array_top < 0:
         sys.exit(f"model parameters: the array's top parasitic comes out negative, {array_top:.4g} F")
+    c_top = array_top + on_top["c_loads"]
+
+    # kT/C of the held sample, with T the corner's temperature (SIGNOFF_TEMP) and C all of top
+    ktc = math.sqrt(BOLTZMANN_J_PER_K * (temperature_c + 273.15) / (bottoms + c_top))
     parameters = [("vref", taps["vref_v"])]
     parameters += [(f"c{bit}", capacitors[f"c_b{bit}"]) for bit in range(8)]
     parameters += [
         ("c_bias", capacitors["c_bb"]),
-        ("c_top", array_top + on_top["c_loads"]),
+        ("c_top", c_top),
     ]
     parameters += [(f"tap{tap}", taps[f"tap{tap}"]) for tap in TAPS]
     parameters += [
@@ -386,12 +433,16 @@ def main():
         ("trim_step", (above - below) / 32),
         ("half_lsb", half_in - offset),
         ("noise", on_top["noise"]),
-        ("pedestal", held["pedestal"]),
+        *pedestals,
+        ("ktc", ktc),
     ]
-    lines = [f"# model parameters at {corner}, {vdd:g} V, {os.environ.get('SIGNOFF_TEMP', '?')} C, "
+    lines = [f"# model parameters at {corner}, {vdd:g} V, {temperature_c:g} C, "
              "from the block runs of benches/model_params.py",
              f"# array top parasitic {array_top * 1e15:.2f} fF, switch and comparator {on_top['c_loads'] * 1e15:.2f} fF",
-             f"# noise is an estimate from .noise of the preamp; AGND from its buffer and bias adds {on_top['noise_agnd'] * 1e6:.1f} uV rms, not counted"]
+             f"# noise is an estimate from .noise of the preamp; AGND from its buffer and bias adds {on_top['noise_agnd'] * 1e6:.1f} uV rms, not counted",
+             "# pedestal at a calibration vote with the plates parked, pedestal_pos and pedestal_neg at R7 "
+             "at each sign's rest",
+             f"# ktc is sqrt(kT/C) on all of top at {temperature_c:g} C, computed, not simulated"]
     lines += [f"{name} = {value:.9g}" for name, value in parameters]
     with open(target, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -418,3 +418,15 @@ sharing 8 cores with eight other levels runs and their own block runs, took
 over the 300 s that ``benches/model_params.py`` allowed it. A limit in seconds
 depends on the machine's load, so it is gone, as is the 600 s limit of the
 Icarus steps; signoff's time-out of each bench still stops a run that hangs.
+
+The model's comparator probes struck before the preamp had settled
+------------------------------------------------------------------
+
+With the preamp's filter capacitors at 6.1 pF for noise, the model bench at tt
+found a raw offset of 8.79 mV, outside the trim range, and the model's SNDR fell
+12.6 dB short of the ideal coder's. The comparator bench put the same offset at
+7.6 uV. Each probe of the model's toggle searches switched the vin leg on at
+50 ns and strobed at 1 us, which had been 20 time constants of the sampling
+path but is only two and a half of the new preamp pole (0.4 to 0.5 MHz), so the
+latch read the preamp still recovering from the jump in ``top``. The probes now
+strobe at 8 us.

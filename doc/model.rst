@@ -29,15 +29,23 @@ bias capacitor) takes the voltage of the leg that the controller selects:
 
 A plate or the tap bus with no select keeps its last voltage. Two selects on one
 plate, two taps on the bus or both sampling legs on at a strobe are counted in
-``conflicts``, which the testbenches report.
+``conflicts``, which the testbenches report, and so is an opening with the
+binary plates neither all on ``vref``, all on ``vss`` nor all on the tap bus.
 
 The sampling switch conducts while ``trk_vin`` or ``trk_agnd`` is high and its
 open latch is clear. It then holds ``top`` at ``vin`` (input leg) or at 0 (AGND
 leg). The latch is set 0.6 us after a rising clock edge with ``arm`` high, which
 is R7, and cleared when both legs are off. When the switch opens, the charge on
-``top`` is fixed with the pedestal added:
+``top`` is fixed with the pedestal of the plates' rest and a kT/C draw added:
 
-    q = C (v_held + pedestal) - sum_i c_i b_i,   C = c0 + ... + c7 + c_bias + c_top
+    q = C (v_held + p + ktc * m) - sum_i c_i b_i,   C = c0 + ... + c7 + c_bias + c_top
+
+where ``p`` follows the selects of ``b0`` to ``b7`` at that moment:
+``pedestal_pos`` with all of them on ``vref`` (a positive decision at R7),
+``pedestal_neg`` with all on ``vss`` (a negative one) and ``pedestal`` with all
+on the tap bus (parked, as at every vote of the calibration). The calibration's
+votes therefore centre the toggle input on ``pedestal``, and a frame's held
+sample carries the pedestal of its sign.
 
 and while it stays open
 
@@ -49,13 +57,15 @@ attenuates. The comparator decides on each rising edge
     cmp = top > offset + trim_step * (trim - 256) + half_lsb * h + noise * n
 
 where ``h`` is 1 with the half-LSB cell in and ``n`` is a fresh unit Gaussian
-draw (Box-Muller on ``$random``). The decision is held until the next edge.
+draw (Box-Muller on ``$random``). ``m`` is drawn the same way at each opening,
+from a stream of its own, so that the comparator's draws for a seed do not
+depend on ``ktc``. The decision is held until the next edge.
 
 The model reads the input only at the strobes and at the opening. The
 testbenches therefore set ``vin`` 1 ns before each rising edge and before each
 possible opening to its value at that instant, and the sample that a frame codes
 is ``held_input``, the input at the opening. Settling, hold droop, kickback and
-switch resistance are not modelled; the pedestal is one constant.
+switch resistance are not modelled; each pedestal is one constant.
 
 Parameters
 ----------
@@ -96,10 +106,23 @@ unreadable name stops the run with a non-zero exit (``tests/test_model.py``).
      - -0.016 mV, from the comparator bench at tt
    * - ``noise``
      - comparator input noise, rms (V), an estimate from ``.noise``
-     - 50 uV
+     - 16 uV, from the comparator bench at tt
    * - ``pedestal``
-     - held ``top`` minus tracked ``top`` at opening (V)
-     - +0.021 mV, the switch bench's worst magnitude
+     - held ``top`` minus tracked ``top`` at a calibration vote: AGND leg, plates
+       parked on the mid tap (V)
+     - +10.5 uV, from the model bench's block runs at tt (schematic blocks, extracted array)
+   * - ``pedestal_pos``
+     - the same at R7 after a positive decision: input leg, ``b0`` to ``b7`` on
+       ``vref``, bias capacitor on t15 (V)
+     - +1.43 uV, from the same runs
+   * - ``pedestal_neg``
+     - the same at R7 after a negative decision: input leg, ``b0`` to ``b7`` on
+       ``vss``, bias capacitor on t1 (V)
+     - +0.61 uV, from the same runs
+   * - ``ktc``
+     - kT/C of the held sample, rms (V), sqrt(kT/C) on all of ``top`` at the
+       corner's temperature, computed from the extracted capacitances
+     - 12.5 uV at 25 C
 
 A trim code up steers current to the preamp output on the side of ``top``, which
 lowers the toggle input, so ``trim_step`` is negative and the search converges.
@@ -117,6 +140,9 @@ Testbenches
    * - ``model/tone_tb.sv``
      - ``vvp build/model/tone_tb.vvp +params=FILE +level_dbm0=L +freq_hz=810 +frames=N +seed=S +out=FILE``
      - one line a frame after ``ready``: the held input in G.711 units and the character in hex (``-1234.56 5A``)
+   * - ``model/idle_tb.sv``
+     - ``vvp build/model/idle_tb.vvp +params=FILE +offset_shift=V +frames=N +seed=S +out=FILE``
+     - as the tone testbench, at zero input, with ``offset_shift`` added to ``offset`` before calibration
    * - ``model/levels_tb.sv``
      - ``vvp build/model/levels_tb.vvp +params=FILE +out=FILE``
      - the record of ``tools/levels.py``, one ``polarity segment step level_mv`` a level

@@ -7,7 +7,7 @@ folder. The ``model`` bench and the ``levels`` bench both start it. Every run
 includes the kit and the cells through ``$SIGNOFF_HEADER`` and
 ``$SIGNOFF_NETLIST``, so the array is its extraction and the other blocks are
 their schematics, with the corner's mismatch seed where there is one. Each run is
-one ngspice process on one thread and takes under a minute.
+one ngspice process on one thread and takes a few minutes.
 
 Extraction
 ----------
@@ -38,7 +38,8 @@ Extraction
      - toggle searches of the comparator on the array, with its bias, AGND
        buffer, clock buffer and the sampling switch tracking the input through
        1 kOhm
-     - each probe is one decision from rest, bisected to 0.25 uV. The offset is
+     - each probe is one decision from rest, the strobe 8 us after the vin leg
+       turns on so that the preamp's filter has settled, bisected to 0.25 uV. The offset is
        the toggle at trim 256 with the half-LSB cell out (window +-16 mV). Trim
        240 and 272 and the half-LSB cell in are searched +-1 mV about it, and
        ``trim_step`` is the change from 240 to 272 over 32, the mean step, since
@@ -47,11 +48,19 @@ Extraction
      - ``.noise`` of the preamp in the run of ``c_top``
      - output noise of the preamp from 100 Hz to 10 GHz over its gain at 1 kHz,
        counting the comparator's own devices only
-   * - ``pedestal``
-     - the sampling switch tracking AGND on the array, with the comparator and
-       the plates resting on ``vref``; armed, then opened after a strobe
-     - ``top`` 1 us after the series gate is down less ``top`` 20 ns before the
+   * - ``pedestal``, ``pedestal_pos``, ``pedestal_neg``
+     - the sampling switch on the array with the comparator, the nine
+       bottom-plate switches and the string, tracking AGND; armed, then opened
+       after the third strobe. ``pedestal`` is a calibration vote (AGND leg,
+       plates parked on the mid tap), ``pedestal_pos`` and ``pedestal_neg`` an
+       opening at R7 (input leg, binary plates on ``vref`` and the bias
+       capacitor on t15, or on ``vss`` and t1)
+     - ``top`` 0.1 us before the next falling edge less ``top`` 20 ns before the
        open command, both against AGND
+   * - ``ktc``
+     - none
+     - sqrt(kT/C) with C all of ``top`` (the capacitors above and ``c_top``) and
+       T the corner's temperature, computed
 
 The noise is an estimate. ngspice has no noise analysis of a clocked circuit, so
 the run takes the preamp at rest with the clock low and refers the noise that the
@@ -60,8 +69,11 @@ noise on AGND, which reaches the comparator's other input. That share is written
 in the parameter file's header and left out of ``noise``, because AGND moves the
 sample and the decisions alike below the frame rate.
 
-The pedestal is taken at AGND, where the decision levels of the low segments
-need it. The switch bench reads the same opening at AGND +- 0.6 V as well.
+The pedestals are taken at AGND, where the decision levels of the low segments
+need them. The switch bench reads the input leg's opening at AGND +- 0.6 V as
+well. The calibration trims the decision on its own held samples, so a frame's
+held decision sits ``pedestal_pos`` or ``pedestal_neg`` less ``pedestal`` from
+where the calibration put it.
 
 Values at the typical corner
 ----------------------------

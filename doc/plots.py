@@ -46,8 +46,8 @@ def plot_levels(transistors, model, title, out):
 
 def read_sweep(path):
     data = np.loadtxt(path, comments="#", ndmin=2)
-    if data.shape[1] != 4 or len(data) < 2:
-        sys.exit(f"{path}: expected rows of level, gain, SNDR and ideal SNDR")
+    if data.shape[1] != 6 or len(data) < 2:
+        sys.exit(f"{path}: expected rows of level, gain, SNDR, ideal SNDR, S/D and ideal S/D")
     return data[np.argsort(data[:, 0])]
 
 
@@ -78,6 +78,19 @@ def plot_sndr(sweep, title, out):
     figure.savefig(out, dpi=100)
 
 
+def plot_sd(sweep, title, out):
+    data = read_sweep(sweep)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(data[:, 0], data[:, 4], marker="o", markersize=3, label="model")
+    axes.plot(data[:, 0], data[:, 5], "--", label="ideal mu-law coder, same samples")
+    axes.set_xlabel("level (dBm0)")
+    axes.set_ylabel("C-message S/D (dB)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
 def main():
     parser = argparse.ArgumentParser(description="The datasheet's plots from a levels run and a model run.")
     parser.add_argument("levels_run", help="run folder of the levels bench (levels.txt, model_levels.txt)")
@@ -92,6 +105,8 @@ def main():
               doc / "gain_tracking.png")
     plot_sndr(model_run / "model_sweep.txt", f"SNDR at 810 Hz, model, {model_run.name}, {arguments.run}",
               doc / "sndr.png")
+    plot_sd(model_run / "model_sweep.txt", f"C-message S/D at 810 Hz, model, {model_run.name}, {arguments.run}",
+            doc / "sd_cmessage.png")
 
 
 if __name__ == "__main__":

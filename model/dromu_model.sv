@@ -64,7 +64,7 @@ module dromu_model (
   real    plates = 0.0;       // sum_i cap_i bottom_i
   bit     stale = 1'b1;
   integer doubles = 0;        // plate, tap bus or legs driven twice at the last read
-  integer conflicts = 0;      // strobes that found any
+  integer conflicts = 0;      // strobes that found any, and openings on mixed plates
 
   initial
     for (int i = 0; i < 9; i++) bottom[i] = 0.0;
@@ -93,13 +93,37 @@ module dromu_model (
     return plates;
   endfunction
 
+  // NOISE DRAWS
+  // The kT/C draws take a stream of their own, so that the comparator's draws
+  // stay those of the same seed without them.
+  integer seed = 1;
+  integer ktc_seed;
+
+  initial begin
+    void'($value$plusargs("seed=%d", seed));
+    ktc_seed = seed ^ 32'h5bd1e995;
+  end
+
+  function automatic real uniform(bit ktc_stream);
+    int draw;
+    if (ktc_stream) draw = $random(ktc_seed);
+    else draw = $random(seed);
+    return ($itor(draw) + 2147483648.5) / 4294967296.0;
+  endfunction
+
+  function automatic real gaussian(bit ktc_stream);
+    return $sqrt(-2.0 * $ln(uniform(ktc_stream))) * $cos(6.283185307179586 * uniform(ktc_stream));
+  endfunction
+
   // TOP PLATE
   // Charge on top against AGND, q = sum_i cap_i (top - bottom_i) + c_top top.
-  // While the switch conducts, top is its source. It opens with the pedestal on
-  // top, and from then on q holds and top = (q + sum_i cap_i bottom_i) / total.
+  // While the switch conducts, top is its source. It opens with the pedestal of
+  // the plates' rest and a kT/C draw on top, and from then on q holds and
+  // top = (q + sum_i cap_i bottom_i) / total.
   real  total = 1.0;
   real  q = 0.0;
   real  held_input = 0.0;  // input at the last opening (V)
+  real  held_noise = 0.0;  // kT/C drawn at the last opening (V)
   logic opened = 1'b0;
   logic was_on = 1'b0;
   logic was_vin = 1'b0;
@@ -124,12 +148,23 @@ module dromu_model (
     return (q + plate_sum()) / total;
   endfunction
 
+  // The binary plates sit on vref or vss at R7, after a positive or a negative
+  // decision, and on the tap bus through the calibration. Any other arrangement
+  // at an opening counts as a conflict.
+  function automatic real rest_pedestal();
+    if (sel_vref[7:0] === 8'hFF) return p.pedestal_pos;
+    if (sel_vss_n[7:0] === 8'h00) return p.pedestal_neg;
+    if (sel_tap[7:0] !== 8'hFF) conflicts++;
+    return p.pedestal;
+  endfunction
+
   // The leg that was on gives the held input, so that tracking which ends with
   // both legs falling holds the right source too.
   always @(trk_vin, trk_agnd, opened) begin
     if (was_on && !series_on()) begin
       held_input = was_vin ? vin : 0.0;
-      q = total * (held_input + p.pedestal) - plate_sum();
+      held_noise = p.ktc * gaussian(1'b1);
+      q = total * (held_input + rest_pedestal() + held_noise) - plate_sum();
     end
     was_on = series_on();
     was_vin = trk_vin === 1'b1;
@@ -154,26 +189,13 @@ module dromu_model (
     return p.offset + p.trim_step * ($itor(trim) - 256.0) + (half_lsb === 1'b1 ? p.half_lsb : 0.0);
   endfunction
 
-  integer seed = 1;
-
-  initial void'($value$plusargs("seed=%d", seed));
-
-  function automatic real uniform();
-    int draw = $random(seed);
-    return ($itor(draw) + 2147483648.5) / 4294967296.0;
-  endfunction
-
-  function automatic real gaussian();
-    return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
-  endfunction
-
   always @(posedge clk) begin : strobe
     real top;
     top = top_voltage();
     void'(plate_sum());
     if (rst_n === 1'b1 && (doubles > 0 || trk_vin === 1'b1 && trk_agnd === 1'b1)) conflicts++;
     threshold = toggle_input();
-    cmp <= top > threshold + p.noise * gaussian();
+    cmp <= top > threshold + p.noise * gaussian(1'b0);
   end
 
 endmodule

@@ -12,9 +12,12 @@ module dromu_params;
   real trim_step;     // toggle input change for one trim code up (V)
   real half_lsb;      // toggle input change with the half-LSB cell in (V)
   real noise;         // comparator input noise, rms (V)
-  real pedestal;      // held top minus tracked top at opening (V)
+  real pedestal;      // held top minus tracked top at a calibration vote, plates parked (V)
+  real pedestal_pos;  // the same at R7 with the plates at the positive rest (V)
+  real pedestal_neg;  // the same at R7 with the plates at the negative rest (V)
+  real ktc;           // kT/C of the held sample, rms (V)
 
-  localparam int COUNT = 31;
+  localparam int COUNT = 34;
 
   string names [0:COUNT-1];
   bit    seen  [0:COUNT-1];
@@ -31,6 +34,9 @@ module dromu_params;
     names[28] = "half_lsb";
     names[29] = "noise";
     names[30] = "pedestal";
+    names[31] = "pedestal_pos";
+    names[32] = "pedestal_neg";
+    names[33] = "ktc";
   endtask
 
   function automatic bit is_space(byte character);
@@ -62,7 +68,10 @@ module dromu_params;
     else if (index == 27) trim_step = value;
     else if (index == 28) half_lsb = value;
     else if (index == 29) noise = value;
-    else pedestal = value;
+    else if (index == 30) pedestal = value;
+    else if (index == 31) pedestal_pos = value;
+    else if (index == 32) pedestal_neg = value;
+    else ktc = value;
   endtask
 
   // READER

@@ -1,6 +1,10 @@
 .subckt comparator inp inn ck out decided trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 half_lsb ntail itrim vdd vss
 
 * PREAMP
+* The noise that the latch samples is near 2kT/C times (1 + gamma A)/A^2 at the
+* input, whatever the current, so it is set by the gain and the filter
+* capacitors alone. They are sized for noise, and the pole they give still
+* settles ten time constants inside a clock half period.
 xma pre_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 20 um2, 1.7 mV offset sigma with the latch
 xmb pre_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; density of xmn1 in the bias, so gm follows its resistor
 xmt tail ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 ; 20 tail units of the bias
@@ -10,8 +14,8 @@ xrln3 rln2 pre_n vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrlp1 vdd rlp1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrlp2 rlp1 rlp2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrlp3 rlp2 pre_p vss sky130_fd_pr__res_high_po w=0.35 l=20
-xcfn pre_n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.54 pF holds the noise near 50 uV
-xcfp pre_p vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcfn pre_n vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 ; 6.1 pF, 16 uV of noise at tt and 18 uV at fast_hot, pole near 0.45 MHz
+xcfp pre_p vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * MILLER NEUTRALIZATION
 * Each input is coupled to the opposite output by about Cgd plus the clamp's Cgs. This takes
@@ -130,8 +134,8 @@ xl9 xn cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 xl10 xp cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * KICKBACK COMPENSATION
-* When the latch fires, its input pair pulls both preamp outputs down by some 20 mV, and that
-* reaches the top plate through Cgd and the neutralization capacitors. cki returns the same
+* When the latch fires, its input pair pulls both preamp outputs down, and that reaches the
+* top plate through Cgd and the neutralization capacitors. cki returns the same
 * charge, which keeps the top plate within a few uV from 5 ns after the edge.
 xckn cki pre_n sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 ; 9.4 fF
 xckp cki pre_p sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2

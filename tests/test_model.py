@@ -1,3 +1,5 @@
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +9,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
+import cmessage  # noqa: E402
 import g711  # noqa: E402
+import gain  # noqa: E402
+from model_params import read_params  # noqa: E402
 
 MODEL = ["model/dromu_model.sv", "model/dromu_params.sv", "rtl/dromu_ctrl.sv"]
 
@@ -16,7 +22,7 @@ MODEL = ["model/dromu_model.sv", "model/dromu_params.sv", "rtl/dromu_ctrl.sv"]
 def benches(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     built = {}
-    for name in ("levels_tb", "tone_tb"):
+    for name in ("levels_tb", "tone_tb", "idle_tb"):
         built[name] = folder / f"{name}.vvp"
         subprocess.run(["iverilog", "-g2012", "-o", str(built[name]), f"model/{name}.sv", *MODEL],
                        cwd=ROOT, check=True, capture_output=True)
@@ -24,11 +30,15 @@ def benches(tmp_path_factory):
 
 
 def params(tmp_path, **changes):
-    """The ideal parameter file with some values replaced."""
+    """The ideal parameter file, with no kT/C, and some values replaced; a value
+    of None drops its line."""
     lines = []
-    for line in (CASES / "ideal.params").read_text().splitlines():
+    for line in (CASES / "ideal.params").read_text().splitlines() + ["ktc = 0"]:
         name = line.split("=")[0].strip()
-        lines.append(f"{name} = {changes[name]}" if name in changes else line)
+        if name not in changes:
+            lines.append(line)
+        elif changes[name] is not None:
+            lines.append(f"{name} = {changes[name]}")
     path = tmp_path / "test.params"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -65,6 +75,22 @@ def test_reader_fails(benches, tmp_path, case, message):
     assert message in result.stdout + result.stderr
 
 
+@pytest.mark.parametrize("name", ["pedestal_pos", "pedestal_neg", "ktc"])
+def test_reader_needs_name(benches, tmp_path, name):
+    result = subprocess.run(["vvp", "-n", str(benches["levels_tb"]), f"+params={params(tmp_path, **{name: None})}",
+                             f"+out={tmp_path / 'levels.txt'}"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert f"'{name}' is missing" in result.stdout + result.stderr
+    with pytest.raises(ValueError, match=f"no {name}$"):
+        read_params(params(tmp_path, **{name: None}))
+
+
+def test_nominal_ktc_is_that_of_its_capacitors():
+    values = read_params(ROOT / "model" / "nominal.params")
+    total = sum(values[f"c{bit}"] for bit in range(8)) + values["c_bias"] + values["c_top"]
+    assert values["ktc"] == pytest.approx(math.sqrt(1.380649e-23 * 298.15 / total), rel=1e-3)
+
+
 def test_reader_needs_a_file(benches, tmp_path):
     result = subprocess.run(["vvp", "-n", str(benches["levels_tb"]), f"+out={tmp_path / 'levels.txt'}"],
                             capture_output=True, text=True)
@@ -73,19 +99,40 @@ def test_reader_needs_a_file(benches, tmp_path):
 
 
 def test_ideal_levels(benches, tmp_path):
-    values, _ = levels(benches, tmp_path, CASES / "ideal.params")
+    values, _ = levels(benches, tmp_path, params(tmp_path))
     assert len(values) == 254
     for key, level_mv in values.items():
         assert level_mv == pytest.approx(ideal_mv(*key), abs=2e-5), key
 
 
 def test_pedestal_is_calibrated_out(benches, tmp_path):
-    # the calibration votes on held samples, so a 1 mV pedestal moves the trim
-    # and leaves every level within one 0.05 mV trim code of its place
-    values, output = levels(benches, tmp_path, params(tmp_path, pedestal="1e-3"))
+    # the calibration votes on held samples, so a 1 mV pedestal at every opening
+    # moves the trim and leaves every level within one 0.05 mV trim code of its place
+    values, output = levels(benches, tmp_path, params(tmp_path, pedestal="1e-3", pedestal_pos="1e-3",
+                                                      pedestal_neg="1e-3"))
     assert "trim 256," not in output
     for key in [("+", 0, 1), ("-", 0, 1), ("+", 7, 15), ("-", 7, 15)]:
         assert values[key] == pytest.approx(ideal_mv(*key), abs=0.051)
+
+
+def test_pedestal_of_the_rest(benches, tmp_path):
+    # the calibration opens with the plates parked and keeps trim 256; each
+    # polarity's frames open at the rest of their sign, and a held top 0.5 mV
+    # higher puts its levels 0.5 mV lower
+    values, output = levels(benches, tmp_path, params(tmp_path, pedestal_pos="5e-4", pedestal_neg="-5e-4"))
+    assert "trim 256," in output
+    for key in [("+", 0, 1), ("+", 3, 8), ("+", 7, 15)]:
+        assert values[key] == pytest.approx(ideal_mv(*key) - 0.5, abs=2e-5), key
+    for key in [("-", 0, 1), ("-", 3, 8), ("-", 7, 15)]:
+        assert values[key] == pytest.approx(ideal_mv(*key) + 0.5, abs=2e-5), key
+
+
+def test_pedestal_of_the_calibration(benches, tmp_path):
+    # a 1 mV pedestal at the calibration's votes alone moves the threshold by
+    # 1 mV, within a trim code, and frames that carry none put every level 1 mV higher
+    values, _ = levels(benches, tmp_path, params(tmp_path, pedestal="1e-3"))
+    for key in [("+", 0, 1), ("-", 0, 1), ("+", 7, 15), ("-", 7, 15)]:
+        assert values[key] == pytest.approx(ideal_mv(*key) + 1.0, abs=0.051), key
 
 
 def test_offset_is_trimmed(benches, tmp_path):
@@ -116,7 +163,7 @@ def test_taps(benches, tmp_path):
 
 def test_ideal_tone_codes(benches, tmp_path):
     out = tmp_path / "tone.txt"
-    result = subprocess.run(["vvp", "-n", str(benches["tone_tb"]), f"+params={CASES / 'ideal.params'}",
+    result = subprocess.run(["vvp", "-n", str(benches["tone_tb"]), f"+params={params(tmp_path)}",
                              "+level_dbm0=0", "+freq_hz=810", "+frames=300", "+seed=3", f"+out={out}"],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -126,3 +173,49 @@ def test_ideal_tone_codes(benches, tmp_path):
     assert max(units) > 5000 and min(units) < -5000
     for line, value in zip(lines, units):
         assert int(line.split()[1], 16) == g711.encode(value), line
+
+
+def idle(benches, tmp_path, parameter_file, shift=0.0, frames=40, seed=1):
+    """(characters, trim after calibration) of a zero-input run."""
+    out = tmp_path / "idle.txt"
+    result = subprocess.run(["vvp", "-n", str(benches["idle_tb"]), f"+params={parameter_file}",
+                             f"+offset_shift={shift!r}", f"+frames={frames}", f"+seed={seed}", f"+out={out}"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = out.read_text().splitlines()
+    assert len(lines) == frames
+    units, characters = gain.read_record(out, frames)
+    assert not any(units)
+    trim = re.search(r"^idle_tb: trim (\d+), held residue \S+ mV$", result.stdout, re.M)
+    assert trim, result.stdout
+    return characters, int(trim.group(1))
+
+
+def test_idle_ideal_codes_zero(benches, tmp_path):
+    characters, trim = idle(benches, tmp_path, params(tmp_path))
+    assert trim == 256
+    assert all(g711.decode(character) == 0 for character in characters)
+    assert cmessage.idle_record_dbrnc0(characters) == -math.inf
+
+
+def test_idle_offset_shift_is_trimmed(benches, tmp_path):
+    # +1 mV against -0.05 mV a code moves the calibrated trim by 20 codes and
+    # leaves zero input coding zero
+    characters, trim = idle(benches, tmp_path, params(tmp_path), shift=1e-3)
+    assert trim == 276
+    assert all(g711.decode(character) == 0 for character in characters)
+
+
+def test_idle_ktc_reaches_the_held_sample(benches, tmp_path):
+    # 0.15 mV rms of kT/C alone, two units, puts many frames on the first step;
+    # the sign comes from tracking decisions, which see none of it
+    characters, _ = idle(benches, tmp_path, params(tmp_path, ktc="1.5e-4"), frames=200)
+    assert sum(g711.decode(character) != 0 for character in characters) > 20
+    assert len({character & 0x80 for character in characters}) == 1
+
+
+def test_idle_needs_a_shift(benches, tmp_path):
+    result = subprocess.run(["vvp", "-n", str(benches["idle_tb"]), f"+params={params(tmp_path)}", "+frames=4",
+                             "+seed=1", f"+out={tmp_path / 'idle.txt'}"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no +offset_shift=V" in result.stdout + result.stderr
