@@ -103,6 +103,15 @@ Start-up calibration
 With ``trim_ld`` high at reset the trim is taken from ``trim_in`` and ``ready``
 rises after the 24 wait clocks.
 
+The trim holds the offset of the temperature at which it was found. With the
+trim of 25 C held, the drift bench moved the toggle input by up to 0.272 mV at
+125 C on the eight mismatch seeds at tt (``make drift-seeds`` on commit afe1f25,
+whose comparator differs from this one only in its filter capacitors), which is
+2.7 uV/K at worst, enough to put a first level on zero input after some 27 K. The
+system should reset the coder, which recalibrates in 0.80 ms, whenever the die
+temperature has moved by more than 10 C since the last calibration. That keeps
+each first level within 0.4 units (29 uV) of where the calibration put it.
+
 Code table
 ----------
 

@@ -430,3 +430,17 @@ found a raw offset of 8.79 mV, outside the trim range, and the model's SNDR fell
 path but is only two and a half of the new preamp pole (0.4 to 0.5 MHz), so the
 latch read the preamp still recovering from the jump in ``top``. The probes now
 strobe at 8 us.
+
+Seed 7's first levels, after the quieter comparator
+---------------------------------------------------
+
+With the preamp's filter capacitors at 6.1 pF, the levels bench on the eight
+seeds at tt (``signoff sim signoff/dromu.toml levels --corner tt --samples 8
+-j 5``, schematic blocks with the extracted array, on the circuits of commit
+4e27695, 2026-12-22, 06:24 to 07:56 UTC, beside other runs) put seed 7's first
+levels at 0.819 positive and 1.156 negative, and its tracked offset after
+calibration at +0.022 mV instead of +0.066 mV. Every seed's first levels now lie
+within 0.6 to 1.4 units (0.626 to 1.185 positive, 0.781 to 1.345 negative).
+Seed 8 is the closest, at 0.626 and 1.345. Which of the capacitors' effects
+moved seed 7 (the latch's kickback into the preamp outputs, now a tenth of what
+it was, or the noise that the votes see) was not isolated.
