@@ -441,6 +441,7 @@ seeds at tt (``signoff sim signoff/dromu.toml levels --corner tt --samples 8
 levels at 0.819 positive and 1.156 negative, and its tracked offset after
 calibration at +0.022 mV instead of +0.066 mV. Every seed's first levels now lie
 within 0.6 to 1.4 units (0.626 to 1.185 positive, 0.781 to 1.345 negative).
-Seed 8 is the closest, at 0.626 and 1.345. Which of the capacitors' effects
-moved seed 7 (the latch's kickback into the preamp outputs, now a tenth of what
-it was, or the noise that the votes see) was not isolated.
+Seed 8 is the closest, at 0.626 and 1.345. The transient has no device noise,
+so the change came from the capacitors' dynamics: the latch's kickback, a tenth
+of what it was in the comparator bench, or the slower preamp between votes.
+Which of the two moved seed 7 was not isolated.
