@@ -101,7 +101,8 @@ for level, record in zip(LEVELS_DBM0, records):
     try:
         units, characters = gain.read_record(record, FRAMES)
         figures = gain.measure(units, characters, FREQUENCY_HZ)
-        figures.update(cmessage.tone_sd(units, characters, FREQUENCY_HZ))
+        # The gain has its own row, so a coder whose gain is off still gets its S/D
+        figures.update(cmessage.tone_sd(units, characters, FREQUENCY_HZ, gain_limit_db=None))
         results[float(level)] = figures
     except gain.RecordError as error:
         sys.exit(f"model: at {level} dBm0, {error}")

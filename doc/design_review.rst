@@ -8,7 +8,8 @@ The first cut on transistors was then reviewed the same way from its netlists
 (cases 13 to 20). For each of those the shortest simulation that would show the
 case was run first, and the design was mended where it failed. The landings with
 the extracted array, the model and the logic were reviewed with a CI run and
-cases run on copies of the cal core and the model (cases 21 to 24).
+cases run on copies of the cal core and the model (cases 21 to 24). The plan's
+idle channel was reviewed before design (cases 26 and 27).
 The table keeps each finding with its failing case, its severity, the fix taken in
 the design and the test or run that covers it. Where a row names a bench, the figure
 comes from the schematic with estimated wire loads, except where it says that the
@@ -187,8 +188,10 @@ array was extracted.
      - Project rows ``idle_code_zero``, ``first_level_positive`` and
        ``first_level_negative``; ``make idle-seeds`` (0 of 48 frames non-zero)
        and ``make levels-seeds`` (first levels 0.56 to 1.42 units, seed 7
-       outside 0.6 to 1.4 and pending), both on commit afe1f25 (2026-12-22;
-       schematic blocks with the extracted array).
+       outside 0.6 to 1.4), both on commit afe1f25 (2026-12-22;
+       schematic blocks with the extracted array). With the quieter comparator
+       of case 26 the same levels sweep put every seed within 0.6 to 1.4
+       (0.626 to 1.345 units, circuits of commit 4e27695).
        The 37 uV held shift is the solver's step across the opening; with the
        opening resolved the held top sits at +1.4 uV (``doc/failures.rst``).
    * - 22
@@ -229,3 +232,26 @@ array was extracted.
      - 14 fF on each StrongARM output (``doc/failures.rst``).
      - The coder bench's frame reader, which refuses a frame whose ``top`` is
        off before the sample; ``make idle-seeds``.
+   * - 26
+     - The model coded 13.7 to 15.2 dBrnC0 of C-message idle channel noise with
+       nominal parameters. The comparator's noise estimate was 41 to 57 uV rms,
+       against 25 uV in total at the (0,1) decision with the kT/C of ``top``
+       (12.6 uV at 25 C, 14.5 uV at 125 C), and the model had no kT/C.
+     - serious
+     - The preamp's filter capacitors grow from 0.54 to 6.1 pF, with the same
+       current: the noise the latch samples is set by the gain and those
+       capacitors, and the pole (0.4 to 0.5 MHz) still settles ten time
+       constants within a clock half period. Its estimate is 13 to 20 uV over
+       the corners. The model adds a kT/C draw to each held sample and takes a
+       pedestal for a calibration vote and for each rest side at R7.
+     - Project row ``idle_channel_noise`` (model, C-message weighting in
+       ``tools/cmessage.py``), the stretch row ``sndr_stretch`` and the
+       model's C-message S/D at each level (``doc/datasheet.rst``).
+   * - 27
+     - The offset drift after start-up (up to 0.272 mV at 125 C on the seeds)
+       moves the first levels by up to 3.7 units, so the idle figures hold only
+       near the calibration temperature.
+     - serious
+     - The datasheet asks for a reset, which recalibrates, after a temperature
+       change of more than 10 C, which keeps each first level within 0.4 units.
+     - ``make drift-seeds`` (commit afe1f25); ``doc/datasheet.rst``.

@@ -142,7 +142,7 @@ def _sd_db(samples, frequency_hz, rate_hz):
     return 10 * math.log10(signal / distortion)
 
 
-def tone_sd(units, characters, frequency_hz, rate_hz=SAMPLE_RATE_HZ):
+def tone_sd(units, characters, frequency_hz, rate_hz=SAMPLE_RATE_HZ, gain_limit_db=GAIN_LIMIT_DB):
     """C-message-weighted signal to distortion (dB) of a tone record and of the ideal coder on its input."""
     units = _samples(units)
     if not 0 < frequency_hz < rate_hz / 2:
@@ -150,9 +150,9 @@ def tone_sd(units, characters, frequency_hz, rate_hz=SAMPLE_RATE_HZ):
 
     # Input and phase checks
     found = gain.measure(units, characters, frequency_hz, rate_hz)
-    if abs(found["gain_db"]) > GAIN_LIMIT_DB:
+    if gain_limit_db is not None and abs(found["gain_db"]) > gain_limit_db:
         raise RecordError(f"the output is {found['gain_db']:+.2f} dB from the input, "
-                          f"beyond {GAIN_LIMIT_DB:g} dB")
+                          f"beyond {gain_limit_db:g} dB")
 
     output = _decoded(characters)
     ideal = np.array([decode(encode(value)) for value in units])

@@ -103,11 +103,11 @@ gives every row at each corner with its margin.
 | decision levels, segments 4 to 7 | 0.5 step | 0.036 step | levels bench, extracted array, slow_cold |
 | decision levels, segments 0 to 3 | 0.8 mV | 0.061 mV | levels bench, extracted array, slow_cold |
 | full-scale gain | +-0.2 dB | -0.071 dB | levels bench, extracted array, fast_hot |
-| the levels on the eight seeds at tt | 0.5 step, 0.8 mV, +-0.2 dB | 0.040 step, 0.070 mV, -0.067 dB | `make levels-seeds` (as `signoff sim`, -j 8; schematic blocks, extracted array) of 2026-12-22 on commit afe1f25, 01:24 to 02:18 UTC; its nominal run stopped on a 300 s limit of a model block run under the load, since removed |
-| each polarity's first level from zero input, eight seeds at tt | 0.6 to 1.4 units | 0.73 to 1.42 positive, 0.56 to 1.24 negative; seed 7 missed (1.416 and 0.558, pending) | same sweep |
+| the levels on the eight seeds at tt | 0.5 step, 0.8 mV, +-0.2 dB | 0.053 step, 0.074 mV, -0.067 dB | the levels bench on the eight seeds at tt, as `make levels-seeds` but with -j 5 (`signoff sim signoff/dromu.toml levels --corner tt --samples 8 -j 5`; schematic blocks, extracted array) of 2026-12-22, 06:24 to 07:56 UTC, beside other runs, on the circuits of commit 4e27695 |
+| each polarity's first level from zero input, eight seeds at tt | 0.6 to 1.4 units | 0.626 to 1.185 positive, 0.781 to 1.345 negative, seed 8 the closest | same sweep |
 | first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.977 to 0.990 units | levels bench |
 | each polarity's first level from zero input | 0.6 to 1.4 units | 0.65 to 1.07 positive, 0.91 to 1.30 negative (both worst at slow_cold) | levels bench |
-| zero input coded zero, six frames on each of the eight seeds at tt | 0 frames | 0 of 48; held top 34.9 to 39.0 uV above the input | `make idle-seeds` (as `signoff sim`, -j 8; schematic blocks, extracted array) of 2026-12-22 on commit afe1f25, 00:38 to 01:03 UTC, beside a coder run |
+| zero input coded zero, six frames on each of the eight seeds at tt | 0 frames | 0 of 30 on seeds 1, 3, 4, 5 and 6; held top 34.9 to 37.7 uV above the input. Seed 2's run ended after its operating point with no record (cause not found), and seeds 7 and 8 were stopped to free the machine for CI | the zero-input bench as `make idle-seeds` but with -j 3 (`signoff sim benches/idle_seeds.toml idle --corner tt --samples 8 -j 3`; schematic blocks, extracted array) of 2026-12-22, 06:24 to 07:43 UTC, beside other runs, on the circuits of commit 4e27695. On commit afe1f25, with the older comparator, all eight seeds coded zero (0 of 48) |
 | tone at -10 dBm0, worst distance outside the code's interval | 1 allowance | 0.333 | tone bench, tt, whole coder |
 | DC inputs in every segment and 1.7 % below the top of segments 4 to 7 | 1 allowance | 0.037 at every corner | coder bench, whole coder |
 | zero input after the DC frames, four frames | 0 frames | 0 at every corner | coder bench |
