@@ -3,7 +3,7 @@ COSIM   := build/cosim/dromu_cosim.so
 RTL     := rtl/dromu_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all cosim spice layout model test signoff gain tone flow rtl-bench reset-x drift-seeds levels-seeds idle-seeds crossings clean
+.PHONY: all cosim spice layout model test signoff gain tone flow rtl-bench reset-x drift-seeds levels-seeds idle-seeds held-scatter crossings clean
 
 all: cosim spice layout model
 
@@ -95,14 +95,20 @@ clean:
 drift-seeds: all
 	signoff sim signoff/dromu.toml drift --corner tt --samples 8 --at temp=-40,125 -j 8
 
-# The levels bench on the same eight mismatch seeds at the typical corner.
+# The levels bench on the same eight mismatch seeds at the typical and slow
+# corners, whose first levels lie closest to zero input.
 levels-seeds: all
-	signoff sim signoff/dromu.toml levels --corner tt --samples 8 -j 8
+	signoff sim signoff/dromu.toml levels --corner tt,slow_cold --samples 8 -j 8
 
 # The whole coder at zero input for six frames after its own calibration, on
-# the same eight seeds at the typical corner.
+# the same eight seeds at every corner.
 idle-seeds: all
-	signoff sim benches/idle_seeds.toml idle --corner tt --samples 8 -j 8
+	signoff sim benches/idle_seeds.toml idle --corner tt,slow_cold,fast_hot --samples 8 -j 8
+
+# The held bench at every corner, rerun with the controller's bridges 0.1 ns
+# slower, which shows how far the solver alone moves the held figures.
+held-scatter: all
+	signoff sim benches/held_scatter.toml held_scatter --corner tt,slow_cold,fast_hot -j 6
 
 # Each block's shortest bench once at the crossings of the supply, temperature
 # and process ranges, nominal devices; figures are copied into doc/crossings.rst.

@@ -116,6 +116,7 @@ alter cbreak_rc = 1f
 alter cbreak_c50 = 1f
 alter cbreak_c5 = 1f
 tran 2n 12u
+rusage all
 meas tran agnd_rest avg v(agnd) from=1u to=2u
 let deviation = abs(v(agnd) - agnd_rest)
 meas tran kick_up max deviation from=2u to=7u

@@ -65,6 +65,7 @@ print loop_offset_uv break_offset_uv og_v itrim_v
 
 * LOOP GAIN
 ac dec 100 1 1g
+rusage all
 let loop = -v(vx_b) / v(fb_b)
 let gain = db(loop)
 let phase = 180 / pi * cph(loop)

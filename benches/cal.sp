@@ -90,6 +90,10 @@ while step < 8
   resume
 end
 
+* ngspice's counters run on through every resume, so one report after the
+* last covers the whole run.
+rusage all
+
 set wr_singlescale
 set wr_vecnames
 wrdata cal.dat v(xdut.xsample.series_off) v(xdut.top) v(xdut.cmp) v(vin_s) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready) v(t8) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)

@@ -22,6 +22,7 @@ vbb bb 0 0
 .control
 set num_threads=1
 ac lin 1 1meg 1meg
+rusage all
 let omega = 2 * pi * 1e6
 let scale = 1e15 / omega
 let c0 = scale * imag(i(vb0) / v(top))

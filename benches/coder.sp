@@ -9,7 +9,7 @@ xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti8 
 
 * one input a frame, changed just after each sample is held; from the ninth
 * frame on, 1.7 % below the top decision level of segments 4 to 7, where the
-* top plate's attenuation shows first, and zero input in the last four
+* top plate's attenuation shows first
 vlevel level 0 pwl(
 + 0 0.000485354 {(110.5+16*0)*tclk} 0.000485354
 + {(110.5+16*0)*tclk+1u} -0.000691261 {(110.5+16*1)*tclk} -0.000691261
@@ -30,11 +30,16 @@ vlevel level 0 pwl(
 + {(110.5+16*15)*tclk+1u} 0)
 bsig vin_s 0 v=v(agnd)+v(level)
 
+* Device bypass left the codes of the coder bench at tt unchanged in 0.58 of
+* the time, with 1 ns clock edges (doc/simulation.rst).
+.options bypass=1
+
 .control
 set num_threads=1
 save xdut.xsample.series_off xdut.top vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready vdd#branch
-tran 20n 3.31m 0 1u
-meas tran idd avg vdd#branch from=0.85m to=2.8m
+tran 20n 2.81m 0 1u
+rusage all
+meas tran idd avg vdd#branch from=0.85m to=2.75m
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 set wr_singlescale

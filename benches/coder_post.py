@@ -5,11 +5,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tools"))
 
-import g711  # noqa: E402
-from frames import RESET_RELEASE_S, frames, load, worst_miss  # noqa: E402
+from frames import RESET_RELEASE_S, load, worst_miss  # noqa: E402
 
 FRAMES = 16
-IDLE_FRAMES = 4
 
 trace = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "coder.dat"))
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -19,12 +17,3 @@ if len(high) == 0:
     sys.exit("ready never rose")
 print(f"ready_ms = {(trace['time'][high[0]] - RESET_RELEASE_S) * 1e3:.4f}")
 print(f"worst_miss = {worst_miss(trace, vdd, FRAMES):.4f}")
-
-# ZERO INPUT
-nonzero = 0
-for frame, when, units, character in frames(trace, vdd, IDLE_FRAMES, FRAMES):
-    decoded = g711.decode(character)
-    nonzero += decoded != 0
-    print(f"frame {frame:2d} at {when * 1e3:.4f} ms: input {units:9.2f} units, "
-          f"code 0x{character:02X}, decoded {decoded:+.0f} units")
-print(f"idle_nonzero = {nonzero}")

@@ -6,9 +6,11 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "tools"))
 
-from frames import CLOCK_S, ROOT, SIGN_SEARCH_STROBES, load  # noqa: E402
+from frames import CLOCK_S, OPEN_NODE, ROOT, SIGN_SEARCH_STROBES, load  # noqa: E402
 
 DUT = """xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti8 ti7 ti6 ti5
 + ti4 ti3 ti2 ti1 ti0 code7 code6 code5 code4 code3 code2 code1 code0 valid ready t8 t7 t6 t5 t4 t3 t2 t1 t0
@@ -67,11 +69,12 @@ def strobe_search(first_edge, first_move_v, vdd):
 
 
 def deck(title, head, top, body, stop_s, data, vectors, before=(), after=(), power=None, uic=False,
-         bypass=False):
+         bypass=False, options=(), hierarchy=None):
     """A whole deck; power replaces the steady supply and power-on reset. Device
     bypass is for the offset searches alone, where it was shown to keep the trim
-    codes and the offset (signoff/dromu.toml)."""
-    includes = [read(ROOT, "spice", "dromu.spice")]
+    codes and the offset (signoff/dromu.toml). options are extra .options lines,
+    and hierarchy replaces the text of spice/dromu.spice."""
+    includes = [hierarchy if hierarchy is not None else read(ROOT, "spice", "dromu.spice")]
     if top == "dromu_cal":
         includes.append(read(ROOT, "benches", "cal_core.spice"))
     return "\n".join([
@@ -84,18 +87,65 @@ def deck(title, head, top, body, stop_s, data, vectors, before=(), after=(), pow
         DUT.format(top=top),
         body,
         ".options bypass=1" if bypass else "",
+        *options,
         ".control",
         "set num_threads=1",
         "save " + " ".join(vectors),
         *before,
         f"tran 20n {stop_s:.6g} 0 1u" + (" uic" if uic else ""),
         *after,
+        "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} " + " ".join(f"v({name})" for name in vectors),
         ".endc",
         ".end",
     ]) + "\n"
+
+
+# OPENINGS
+# The top plate floats on 26 pF once the sampling switch opens, and microvolts
+# on it lie far inside the solver's charge tolerance, so a long step across an
+# opening leaves the held sample wherever the step lands. A source whose
+# corners are breakpoints every 10 ns from 0.2 to 1.2 us after the strobe
+# resolves it (doc/simulation.rst). Decks whose held microvolts count step
+# every opening this way.
+OPENING_FROM_S = 0.2e-6
+OPENING_TO_S = 1.2e-6
+OPENING_STEP_S = 10e-9
+
+
+def opening_steps(strobes):
+    """Breakpoint source for the openings that follow the strobes (s)."""
+    count = int(round((OPENING_TO_S - OPENING_FROM_S) / OPENING_STEP_S))
+    corners = [strobe + OPENING_FROM_S + index * OPENING_STEP_S for strobe in sorted(strobes)
+               for index in range(count + 1)]
+    lines = ["* breakpoints across each opening", "vsteps steps 0 pwl("]
+    for first in range(0, len(corners), 8):
+        lines.append("+ " + " ".join(f"{when:.10g} 0" for when in corners[first:first + 8]))
+    lines += ["+ )", "rsteps steps 0 1meg"]
+    return "\n".join(lines)
+
+
+def check_openings(trace, strobes, vdd):
+    """Fails unless every opening of the run lies inside a stepped window."""
+    if OPEN_NODE not in trace:
+        sys.exit(f"the run saved no {OPEN_NODE}, so its openings cannot be checked")
+    level = trace[OPEN_NODE] > vdd / 2
+    rises = trace["time"][1:][level[1:] & ~level[:-1]]
+    windows = [(strobe + OPENING_FROM_S, strobe + OPENING_TO_S) for strobe in strobes]
+    for when in rises:
+        if not any(begin < when < end for begin, end in windows):
+            sys.exit(f"the sampling switch opened at {when:.6e} s, outside every stepped window")
+    if len(rises) < len(windows):
+        sys.exit(f"{len(rises)} openings against {len(windows)} stepped windows")
+
+
+def solver_setting(text):
+    """The .options lines of a deck and whether its openings are stepped, which
+    decide how the solver steps across each opening of the sampling switch."""
+    options = sorted(line.strip() for line in text.splitlines() if line.strip().lower().startswith(".options"))
+    return options + ["openings stepped" if "vsteps steps 0 pwl(" in text else "openings not stepped"]
 
 
 def start(name, text):

@@ -9,10 +9,15 @@ xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti8 
 
 bsig vin_s 0 v=v(agnd)
 
+* Device bypass left the codes of the coder bench at tt unchanged in 0.58 of
+* the time, with 1 ns clock edges (doc/simulation.rst).
+.options bypass=1
+
 .control
 set num_threads=1
 save xdut.xsample.series_off xdut.top vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready
 tran 20n 1.56m 0 1u
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata idle.dat v(xdut.xsample.series_off) v(xdut.top) v(vin_s) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 import model_params
-from decks import deck, finish, header, pins, simulate, start, strobe_search
+from decks import check_openings, deck, finish, header, opening_steps, pins, simulate, solver_setting, start, strobe_search
 from frames import CLOCK_S, READY_EDGE, ROOT, SIGN_SEARCH_CLOCKS, g711, sign_toggle_mv, value_at
 from icarus import build, run as run_tool
 from levels_deck import SLOTS, frame_codes, slot_end, sources
@@ -20,6 +20,8 @@ FIRST_MOVE_V = 0.256e-3
 LOADED_READY_EDGE = 24
 SETTLE_MARGIN_S = 50e-9
 FORCED_FRAMES = 16
+CAL_FIRST_EDGE = 24        # the first vote's tracking clock
+CAL_VOTES = 39
 
 run_dir = os.environ["SIGNOFF_DIR"]
 vdd = float(os.environ["SIGNOFF_VDD"])
@@ -28,19 +30,32 @@ vdd = float(os.environ["SIGNOFF_VDD"])
 # The longest run starts first, beside the offset search and the model's block
 # runs. The trim is loaded at its reset code, since the array's levels do not
 # depend on it.
+forced_strobes = [(LOADED_READY_EDGE + 16 * frame + 7.5) * CLOCK_S for frame in range(FORCED_FRAMES)]
 body = "\n".join([re.sub(r"^rovr.*$|^roc\d.*$", "", pins(256), flags=re.M),
-                  sources(LOADED_READY_EDGE), "bsig vin_s 0 v=v(agnd)"])
+                  sources(LOADED_READY_EDGE), "bsig vin_s 0 v=v(agnd)", opening_steps(forced_strobes)])
 stop = (LOADED_READY_EDGE + 16 * FORCED_FRAMES + 0.5) * CLOCK_S
-forced = start("forced", deck("dromu levels: forced codes", header(), "dromu", body, stop, "forced.dat",
-                              ["agnd", "xdut.top", "ready"]))
+forced_deck = deck("dromu levels: forced codes", header(), "dromu", body, stop, "forced.dat",
+                   ["agnd", "xdut.top", "ready", "xdut.xsample.series_off"])
 
 # CALIBRATED OFFSET
-body = pins() + "\nvlevel level 0 dc 0\nbsig vin_s 0 v=v(agnd)+v(level)\n"
+# The calibration votes open the switch as R7 does, so they are stepped too.
+offset_strobes = ([(CAL_FIRST_EDGE + 2 * vote + 0.5) * CLOCK_S for vote in range(CAL_VOTES)]
+                  + [(READY_EDGE + 16 * frame + 7.5) * CLOCK_S for frame in range(2)])
+body = pins() + "\nvlevel level 0 dc 0\nbsig vin_s 0 v=v(agnd)+v(level)\n" + opening_steps(offset_strobes) + "\n"
 stop = (READY_EDGE + SIGN_SEARCH_CLOCKS) * CLOCK_S
 stops, moves = strobe_search(READY_EDGE, FIRST_MOVE_V, vdd)
-trace = simulate("offset", deck("dromu levels: calibration and sign-toggle search", header(), "dromu_cal",
-                                body, stop, "offset.dat", ["xdut.cmp", "xdut.top", "vin_s", "agnd", "valid", "ready", "code7"],
-                                stops, moves))
+offset_deck = deck("dromu levels: calibration and sign-toggle search", header(), "dromu_cal", body, stop,
+                   "offset.dat", ["xdut.cmp", "xdut.top", "vin_s", "agnd", "valid", "ready", "code7",
+                                  "xdut.xsample.series_off"],
+                   stops, moves)
+# The offset and the forced levels are added, so each opening of both decks
+# must be stepped the same way.
+if solver_setting(offset_deck) != solver_setting(forced_deck):
+    sys.exit(f"the offset deck runs with {solver_setting(offset_deck)} and the forced deck with "
+             f"{solver_setting(forced_deck)}, so their levels cannot be combined")
+forced = start("forced", forced_deck)
+trace = simulate("offset", offset_deck)
+check_openings(trace, offset_strobes, vdd)
 offset_mv, _, _ = sign_toggle_mv(trace, vdd, READY_EDGE)
 if offset_mv is None:
     sys.exit("the sign bit did not toggle within the search range")
@@ -52,6 +67,7 @@ model_params.extract(params_path)
 
 # LEVEL RECORD
 trace = finish(forced)
+check_openings(trace, forced_strobes, vdd)
 records = []
 first_steps = []
 first_levels = {}

@@ -11,7 +11,8 @@ from decks import header, read
 from frames import CLOCK_S, ROOT
 
 NAMES = (["vref"] + [f"c{bit}" for bit in range(8)] + ["c_bias", "c_top"] + [f"tap{tap}" for tap in range(1, 16)]
-         + ["offset", "trim_step", "half_lsb", "noise", "pedestal", "pedestal_pos", "pedestal_neg", "ktc"])
+         + ["offset", "trim_step", "half_lsb", "noise", "pedestal", "pedestal_pos", "pedestal_neg", "ktc",
+            "open_delay", "flip_shift"])
 BOTTOMS = ["b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "bb"]
 TAPS = range(1, 16)
 
@@ -63,6 +64,7 @@ def deck(title, body, control, options=""):
         "set num_threads=1",
         "set numdgt=12",
         control,
+        "rusage all",
         ".endc",
         ".end",
     ]) + "\n"
@@ -317,12 +319,29 @@ LEGS = {"vref": ("{vdd}", "{vdd}", "0"), "vss": ("0", "0", "0"), "tap": ("0", "{
 OPEN_STROBE = 3
 
 
+def plate_switches():
+    """The nine bottom-plate switches as spice/dromu.spice places them, sizes
+    included, keyed by plate."""
+    hierarchy = read(ROOT, "spice", "dromu.spice")
+    pattern = r"^(x\w+ (b\d|bb) vref tap (sr\d sg\d st\d) vdd) vss (dac_switch\b.*)$"
+    switches = {}
+    for head, name, selects, tail in re.findall(pattern, hierarchy, re.M):
+        index = BOTTOMS.index(name)
+        if selects != f"sr{index} sg{index} st{index}" or name in switches:
+            sys.exit(f"model parameters: unexpected switch of {name} in spice/dromu.spice")
+        switches[name] = f"{head} 0 {tail.strip()}"
+    if sorted(switches) != sorted(BOTTOMS):
+        sys.exit("model parameters: spice/dromu.spice does not hold one switch for each plate")
+    return switches
+
+
 def rest_lines(plates, tap):
     lines = ["xstring vref tap " + " ".join(f"ts{index}" for index in TAPS) + " vdd 0 rstring"]
     lines += [f"vts{index} ts{index} 0 {0 if index == tap else '{vdd}'}" for index in TAPS]
+    switches = plate_switches()
     for index, name in enumerate(BOTTOMS):
         selects = LEGS["tap" if name == "bb" else plates]
-        lines.append(f"xsw{index} {name} vref tap sr{index} sg{index} st{index} vdd 0 dac_switch")
+        lines.append(switches[name])
         lines += [f"v{kind}{index} {kind}{index} 0 {level}" for kind, level in zip(("sr", "sg", "st"), selects)]
     return lines
 
@@ -367,6 +386,119 @@ def pedestal(name):
     return values["pedestal"]
 
 
+# FLIP AT R7
+# Two frames on the array, the nine plate switches and the string, with the
+# selects driven as the controller drives them and the input a few units below
+# AGND. In the first frame the plates rest on the positive side from F0 and move
+# to the negative side just after R7, as they do when the comparator's output
+# changes there. In the second they rest on the negative side from F0. The
+# flip shift is the first frame's held top less the second's, each against the
+# input and averaged over a window after the opening. The opening delay runs
+# from the clock pin to series_off, in both frames.
+#
+# Gear, because the trapezoidal rule rings on the floating top plate after the
+# opening. With the header's tolerances the flip frame's held top came out 36 uV
+# off at tt, although the preamp had settled by the opening. These tolerances
+# take 1.12 times the header's time points, and the switch bench's with a 5 ns
+# step agreed with them within 0.7 uV. The input leg turns on at 0.2 us, so
+# that its boost capacitor charges and the open latch clears from the operating
+# point.
+FLIP_INPUT_UNITS = -4.0
+UNIT_V = 0.6 / 8159
+FLIP_AFTER_R7_S = 30e-9
+EDGE_S = 1e-9                 # as the controller's bridges
+TRACK_ON_S = 0.2e-6
+HELD_START_S = 1e-6           # after the opening
+HELD_LENGTH_S = 2e-6
+FRAME_CLOCKS = 16
+FLIP_FRAMES = {"flip": 0, "steady": 1}
+
+
+def wave(changes):
+    """PWL text of a logic line from (time, high) pairs, the first at 0."""
+    points = [f"0 {'{vdd}' if changes[0][1] else 0}"]
+    level = changes[0][1]
+    for when, high in changes[1:]:
+        if high == level:
+            continue
+        points += [f"{when:.9g} {'{vdd}' if level else 0}", f"{when + EDGE_S:.9g} {'{vdd}' if high else 0}"]
+        level = high
+    return "pwl(" + " ".join(points) + ")"
+
+
+def flip():
+    def fall(frame, clock):
+        return (FRAME_CLOCKS * frame + clock) * CLOCK_S
+
+    def strobe(frame):
+        return fall(frame, 7.5)
+
+    # rest of the plates (binary plates' leg, bias capacitor's tap) from each instant on
+    rests = [
+        (0.0, "tap", 8),
+        (fall(0, 1), "vref", 15),
+        (strobe(0) + FLIP_AFTER_R7_S, "vss", 1),
+        (fall(1, 0), "tap", 8),
+        (fall(1, 1), "vss", 1),
+    ]
+    lines = ["xstring vref tap " + " ".join(f"ts{index}" for index in TAPS) + " vdd 0 rstring"]
+    lines += [f"vts{index} ts{index} 0 {wave([(when, tap != index) for when, _, tap in rests])}" for index in TAPS]
+    switches = plate_switches()
+    for index, name in enumerate(BOTTOMS):
+        lines.append(switches[name])
+        for position, kind in enumerate(("sr", "sg", "st")):
+            levels = [(when, LEGS["tap" if name == "bb" else plates][position] != "0") for when, plates, _ in rests]
+            lines.append(f"v{kind}{index} {kind}{index} 0 {wave(levels)}")
+
+    tracking = [(0.0, False), (TRACK_ON_S, True), (fall(0, 8), False), (fall(1, 0), True), (fall(1, 8), False)]
+    armed = [(0.0, False), (fall(0, 7), True), (fall(0, 8), False), (fall(1, 7), True), (fall(1, 8), False)]
+    body = "\n".join([
+        read(ROOT, "benches", "harness.spice"),
+        CORE,
+        f"xarray top {' '.join(BOTTOMS)} 0 cap_array",
+        *lines,
+        f"bsig vin_s 0 v=v(agnd)+{FLIP_INPUT_UNITS * UNIT_V!r}",
+        f"vtrk trk_vin 0 {wave(tracking)}",
+        "vtrka trk_agnd 0 0",
+        f"varm arm 0 {wave(armed)}",
+        *trim_lines(256, 0),
+    ])
+
+    control = [f"let half = {vdd / 2}", f"tran 10n {fall(1, 8):.9g}", "let held = v(top) - v(vin)"]
+    for name, frame in FLIP_FRAMES.items():
+        control += [
+            f"meas tran strobe_{name} when v(clk)=$&half rise={FRAME_CLOCKS * frame + 8}",
+            f"meas tran opened_{name} when v(xsample.series_off)=$&half rise=1 td=$&strobe_{name}",
+            f"meas tran kick_{name} min held from=$&strobe_{name} to=$&opened_{name}",
+            f"let start_{name} = opened_{name} + {HELD_START_S!r}",
+            f"let end_{name} = start_{name} + {HELD_LENGTH_S!r}",
+            f"meas tran held_{name} avg held from=$&start_{name} to=$&end_{name}",
+            f"let delay_{name} = opened_{name} - strobe_{name}",
+            f"let margin_{name} = {strobe(frame) + CLOCK_S / 2!r} - end_{name}",
+            f"print delay_{name} kick_{name} held_{name} margin_{name}",
+        ]
+    wanted = [f"{kind}_{name}" for name in FLIP_FRAMES for kind in ("delay", "kick", "held", "margin")]
+    values = simulate("flip", deck("held shift after a flip at R7", body, "\n".join(control),
+                                   ".options method=gear reltol=1e-4 vntol=1e-9"), wanted)
+
+    for name in FLIP_FRAMES:
+        if not 0.1e-6 < values[f"delay_{name}"] < 1.6e-6:
+            sys.exit(f"model parameters, flip: the switch opened {values[f'delay_{name}'] * 1e6:.2f} us after R7 "
+                     f"in the {name} frame")
+        if values[f"margin_{name}"] < 0:
+            sys.exit(f"model parameters, flip: the {name} frame's window runs past F7")
+    if abs(values["delay_flip"] - values["delay_steady"]) > 10e-9:
+        sys.exit("model parameters, flip: the two frames opened "
+                 f"{values['delay_flip'] * 1e9:.1f} and {values['delay_steady'] * 1e9:.1f} ns after R7")
+    # The rest move must show on top before the opening, and only in the flip frame.
+    if values["kick_flip"] > -0.1 or values["kick_steady"] < -0.05:
+        sys.exit(f"model parameters, flip: top went {values['kick_flip']:.3f} V and {values['kick_steady']:.3f} V "
+                 "from the input between R7 and the opening")
+    return {"open_delay": (values["delay_flip"] + values["delay_steady"]) / 2,
+            "flip_shift": values["held_flip"] - values["held_steady"],
+            "held_steady": values["held_steady"]}
+
+
 def read_params(path):
     """{name: value} from a parameter file; every name exactly once."""
     values = {}
@@ -404,6 +536,7 @@ def main():
     # The block runs are independent but for the three narrow searches, which are
     # centred on the offset; each group runs side by side, one ngspice a run.
     with ThreadPoolExecutor(5) as pool:
+        flipped = pool.submit(flip)
         first = [pool.submit(run) for run in (array, loads, string,
                                               lambda: search("offset", 256, 0, 0.0, OFFSET_WINDOW_V))]
         held = {name: pool.submit(pedestal, name) for name in OPENINGS}
@@ -412,6 +545,7 @@ def main():
                   for name, code, half in (("trim_below", 240, 0), ("trim_above", 272, 0), ("half_lsb", 256, 1))]
         below, above, half_in = [future.result() for future in second]
         pedestals = [(name, future.result()) for name, future in held.items()]
+        opening = flipped.result()
 
     bottoms = sum(capacitors[f"c_{name}"] for name in BOTTOMS)
     array_top = capacitors["c_total"] - bottoms
@@ -435,6 +569,8 @@ def main():
         ("noise", on_top["noise"]),
         *pedestals,
         ("ktc", ktc),
+        ("open_delay", opening["open_delay"]),
+        ("flip_shift", opening["flip_shift"]),
     ]
     lines = [f"# model parameters at {corner}, {vdd:g} V, {temperature_c:g} C, "
              "from the block runs of benches/model_params.py",
@@ -442,7 +578,10 @@ def main():
              f"# noise is an estimate from .noise of the preamp; AGND from its buffer and bias adds {on_top['noise_agnd'] * 1e6:.1f} uV rms, not counted",
              "# pedestal at a calibration vote with the plates parked, pedestal_pos and pedestal_neg at R7 "
              "at each sign's rest",
-             f"# ktc is sqrt(kT/C) on all of top at {temperature_c:g} C, computed, not simulated"]
+             f"# ktc is sqrt(kT/C) on all of top at {temperature_c:g} C, computed, not simulated",
+             "# open_delay from the clock pin to series_off, flip_shift from a move of the rest from the positive "
+             "to the negative side at R7 (Gear), where the frame without the move held top "
+             f"{opening['held_steady'] * 1e6:+.2f} uV from the input"]
     lines += [f"{name} = {value:.9g}" for name, value in parameters]
     with open(target, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -72,6 +72,7 @@ xdut vin agnd top trk_vin trk_agnd arm ck vdd 0 sample_switch
 set num_threads=1
 save all
 tran 20n $&stop uic
+rusage all
 let half = vdd/2
 let per = period
 

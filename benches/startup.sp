@@ -32,6 +32,7 @@ rhalf half 0 1k
 set num_threads=1
 save agnd ntail itrim iamp vdd#branch
 tran 50n 400u 0 0.5u uic
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(agnd) v(ntail) v(itrim) v(iamp) i(vdd)

@@ -8,14 +8,20 @@ xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti8 
 .include benches/pins_idle.spice
 .param amp={0.6*10**(-3.17/20)*10**(-10/20)}
 .param fsig=810
-* rising zero crossing 0.2 us after the last tracking strobe of the fifth frame
-.param tcross={(109.5+16*4)*tclk+0.2u}
+* rising zero crossing 20 ns after the last tracking strobe of the fifth frame,
+* where the sign is taken just before the crossing and the sample after it
+.param tcross={(109.5+16*4)*tclk+20n}
 bsig vin_s 0 v=v(agnd)+{amp}*sin(2*pi*{fsig}*(time-{tcross}))
+
+* Device bypass left the codes of the coder bench at tt unchanged in 0.58 of
+* the time, with 1 ns clock edges (doc/simulation.rst).
+.options bypass=1
 
 .control
 set num_threads=1
 save xdut.xsample.series_off xdut.top vin_s agnd code7 code6 code5 code4 code3 code2 code1 code0 valid ready
 tran 20n 1.81m 0 1u
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata tone.dat v(xdut.xsample.series_off) v(xdut.top) v(vin_s) v(agnd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(ready)

@@ -10,6 +10,11 @@ case was run first, and the design was mended where it failed. The landings with
 the extracted array, the model and the logic were reviewed with a CI run and
 cases run on copies of the cal core and the model (cases 21 to 24). The plan's
 idle channel was reviewed before design (cases 26 and 27).
+The landings of 2026-12-22 (zero input at the three corners, the quieter
+comparator and the idle noise) were reviewed from their netlists and waveforms
+with a CI run of commit d70ebec, the zero-input bench on the eight seeds at the
+three corners and decks of the coder run side by side (cases 28 to 30). The
+plan of the work that followed was reviewed before design (cases 31 to 35).
 The table keeps each finding with its failing case, its severity, the fix taken in
 the design and the test or run that covers it. Where a row names a bench, the figure
 comes from the schematic with estimated wire loads, except where it says that the
@@ -66,7 +71,8 @@ array was extracted.
        across a matched res_high_po.
      - ``offset_drift`` at every corner without mismatch. The same bench on the
        eight calibration seeds is the make target ``drift-seeds``, outside CI for
-       its run time, and has not been run yet (listed in ``signoff/pending``).
+       its run time. On commit afe1f25 (2026-12-22, schematic blocks with the
+       extracted array) all sixteen runs tracked, at -0.144 to +0.272 mV.
    * - 6
      - The binary trim search leaves a one-sided residue of 0 to 1 LSB.
      - serious
@@ -184,7 +190,7 @@ array was extracted.
        on held samples (two clocks a vote, 39 votes, ``ready`` still at 102
        clocks), so the trim centres the decision that sets the idle code. The
        held sample sits about 37 uV above the tracked input in the cal core
-       (``doc/failures.rst``).
+       (*Simulation*, "The solver steps across the opening").
      - Project rows ``idle_code_zero``, ``first_level_positive`` and
        ``first_level_negative``; ``make idle-seeds`` (0 of 48 frames non-zero)
        and ``make levels-seeds`` (first levels 0.56 to 1.42 units, seed 7
@@ -193,7 +199,7 @@ array was extracted.
        of case 26 the same levels sweep put every seed within 0.6 to 1.4
        (0.626 to 1.345 units, circuits of commit 4e27695).
        The 37 uV held shift is the solver's step across the opening; with the
-       opening resolved the held top sits at +1.4 uV (``doc/failures.rst``).
+       opening resolved the held top sits at +1.4 uV (same section).
    * - 22
      - The sampling switch's open latch flipped between two time points on one
        drift seed. A deck of the cal core with the latch's nodes saved then
@@ -208,7 +214,8 @@ array was extracted.
      - ``make drift-seeds``, all sixteen runs tracked, -0.144 to +0.272 mV
        (commit afe1f25, 2026-12-22, schematic blocks with the extracted
        array); the cal core deck at three solver
-       settings (``doc/failures.rst``).
+       settings (*Simulation*, "The open latch set early across the opening
+       delay").
    * - 23
      - The CI time had been measured beside other simulations.
      - minor
@@ -229,7 +236,8 @@ array was extracted.
        resolved and held with ``ck`` high, found in its other state between two
        time points, with its inputs steady; the rest level followed.
      - serious
-     - 14 fF on each StrongARM output (``doc/failures.rst``).
+     - 14 fF on each StrongARM output (*Design failures*, "The coder at tt was
+       kicked after R7 in its zero-input frames").
      - The coder bench's frame reader, which refuses a frame whose ``top`` is
        off before the sample; ``make idle-seeds``.
    * - 26
@@ -255,3 +263,110 @@ array was extracted.
      - The datasheet asks for a reset, which recalibrates, after a temperature
        change of more than 10 C, which keeps each first level within 0.4 units.
      - ``make drift-seeds`` (commit afe1f25); ``doc/datasheet.rst``.
+   * - 28
+     - A tracking decision that flips at R7 moves the rest level just before
+       the opening and kicks ``top`` by about 0.5 V. The switch restores
+       ``top``, but the preamp is still 70 mV off balance at the opening and
+       pulls the floating ``top`` for 2 us after it. Integrated by Gear, the
+       flip frame held the top at +47.7 uV against +1.0 to +1.6 uV without a
+       flip, about 0.6 units. At slow_cold zero input coded the first step in 2
+       of 48 frames (seeds 6 and 8, held top +136 and +142 uV). Zero-input bench
+       at slow_cold, commit d70ebec, extracted array. The model's rest is
+       instantaneous and cannot show it.
+     - serious
+     - The comparator's filter capacitors are switched out, by nfet switches
+       in their bottom plates, while the latch holds a decision, from the
+       latch's ``resolved`` signal until ``ck`` falls. The preamp then follows
+       ``top`` within tens of ns after a rest move and sits at rest when the
+       switch opens. The capacitors are back ten time constants before the
+       next strobe, so the noise at each decision is unchanged. The held shift
+       after a flip at R7 is budgeted at 10 uV, and the model takes it from a
+       block run at each corner.
+     - Project row ``held_flip_shift`` (held bench, every corner);
+       ``make idle-seeds`` at the three corners.
+   * - 29
+     - After the opening the trapezoidal rule rang on the floating ``top``
+       (-20 to -100 uV on 0.2 to 0.5 us steps), and the steady held top sat
+       +21, +36 and +60 uV above zero input at slow_cold, tt and fast_hot,
+       against 3 to 5 uV in the switch bench. Gear held the same slow_cold deck
+       at +1.0 to +1.6 uV, for 1.6 times the time points. The offset rows carry
+       the error, 60 uV (0.8 units) at fast_hot. Zero-input bench, commit
+       d70ebec, extracted array.
+     - serious
+     - The held figures come from the held bench, a short whole-coder deck
+       integrated by Gear (*Simulation*, "The trapezoidal rule rings on the
+       floating top plate"). The pending row ``opening_step`` stays until they
+       are met.
+     - Project rows ``held_top_zero`` and ``held_scatter`` (held bench, Gear
+       integration in that deck).
+   * - 30
+     - The CI time depends on the machine. The same code took 31 minutes and
+       212 CPU-minutes alone on one machine and 95 minutes and 670 CPU-minutes
+       on another of the same kind, against the specification's 30 minutes.
+       110 of the 137 accepted time points a clock fall within 40 ns after a
+       clock edge, and bypass with 1 ns clock edges took 0.53 of the time on
+       the coder deck.
+     - serious
+     - The work is counted by bench in time points and Newton iterations, and
+       CPU time in reference units, with a budget of 120 units against about
+       206 for commit d70ebec. The harness's clock has 1 ns edges, which cost
+       0.80 of the iterations of 5 ns ones on the coder deck.
+     - The work table that every ``.ci/run`` prints, and the CI's CPU time in
+       reference units (*Simulation*, "Work and CPU time by bench").
+   * - 31
+     - A flip row on the cal core cannot see the kick, because the cal core
+       ties every bottom plate to vss and a flip at R7 moves no plate. It would
+       read about 1 uV where the whole coder shows 46 uV.
+     - blocker
+     - The row runs on the whole coder and compares frames whose decision
+       flips at R7 with frames whose input sits on the post-step side from R0.
+     - ``held_flip_shift`` on the whole coder (held bench), not the cal core.
+   * - 32
+     - The levels bench adds the cal core's calibrated offset, whose votes
+       carry one opening artefact, to the whole coder's held levels, which
+       carry another. They nearly cancel, and resolving only one would move
+       each first level by 0.5 to 0.8 units, out of its row. On the eight seeds
+       at slow_cold the first levels already spread over 0.49 to 1.45 units
+       (levels bench, extracted array), while the zero-input bench coded zero
+       on the same seeds.
+     - serious
+     - One integration setting for every opening of every deck whose figures
+       are combined, the calibration votes included.
+     - The levels bench, which refuses decks of mixed settings;
+       ``make levels-seeds`` at tt and slow_cold.
+   * - 33
+     - The held-top rows read one instant, and a change of the bridges' delay
+       alone moved ``top`` by up to 11 uV there (coder deck at tt, commit
+       d70ebec, extracted array). Of the settings measured, only bypass with
+       1 ns clock edges costs under 0.58 of the work, and it keeps the
+       trapezoidal opening.
+     - serious
+     - The microvolt rows run on one short whole-coder deck with the setting
+       that resolves the opening. The long decks keep the trapezoidal rule.
+     - The held bench, averaged over a window and over two frames of each
+       kind, and rerun with the bridge delays at 0.3 ns instead of 0.2 ns;
+       row ``held_scatter``, at most 2 uV.
+   * - 34
+     - CI cannot take reference units itself. The reference deck is not part
+       of the project, its timing spreads by 7 % on one machine, and it runs
+       alone while CI runs eight simulations at a time.
+     - serious
+     - ``.ci/run`` prints the accepted and rejected time points and Newton
+       iterations of each bench from ngspice's ``rusage``, which no machine
+       changes. Reference units are taken by hand, as the median of three
+       reference runs on each machine that times CI.
+     - The work table of every ``.ci/run``.
+   * - 35
+     - A later opening would break the zero-crossing allowance. A crossing
+       just after R7 is coded as zero of the old sign, a miss of the input's
+       slope times the gap to the opening. At -10 dBm0 the slope is
+       0.67 mV/us, so a gap of 1.2 us takes the whole 0.8 mV. The delay cell
+       gives 0.83 us at slow_cold (0.7 allowance at the worst phase), and only
+       the tt tone, crossing 0.2 us after R7, was checked.
+     - serious
+     - The preamp recovers through the filter release of case 28, with no
+       later opening. A zero-crossing case runs at every corner, 20 ns after
+       R7, and the model takes its opening delay from a block run at each
+       corner.
+     - Project row ``crossing_miss`` (held bench, every corner, crossing 20 ns
+       after R7, rising and falling); the model's opening delay per corner.

@@ -34,18 +34,23 @@ binary plates neither all on ``vref``, all on ``vss`` nor all on the tap bus.
 
 The sampling switch conducts while ``trk_vin`` or ``trk_agnd`` is high and its
 open latch is clear. It then holds ``top`` at ``vin`` (input leg) or at 0 (AGND
-leg). The latch is set 0.6 us after a rising clock edge with ``arm`` high, which
-is R7, and cleared when both legs are off. When the switch opens, the charge on
-``top`` is fixed with the pedestal of the plates' rest and a kT/C draw added:
+leg). The latch is set ``open_delay`` after a rising clock edge with ``arm``
+high, which is R7, and cleared when both legs are off. When the switch opens, the
+charge on ``top`` is fixed with the pedestal of the plates' rest, the flip shift
+and a kT/C draw added:
 
-    q = C (v_held + p + ktc * m) - sum_i c_i b_i,   C = c0 + ... + c7 + c_bias + c_top
+    q = C (v_held + p + f + ktc * m) - sum_i c_i b_i,   C = c0 + ... + c7 + c_bias + c_top
 
 where ``p`` follows the selects of ``b0`` to ``b7`` at that moment:
 ``pedestal_pos`` with all of them on ``vref`` (a positive decision at R7),
 ``pedestal_neg`` with all on ``vss`` (a negative one) and ``pedestal`` with all
 on the tap bus (parked, as at every vote of the calibration). The calibration's
 votes therefore centre the toggle input on ``pedestal``, and a frame's held
-sample carries the pedestal of its sign.
+sample carries the pedestal of its sign. ``f`` is ``flip_shift`` when the binary
+plates moved from ``vref`` to ``vss`` at the last strobe (the decision at R7
+differs from the one at R6), ``-flip_shift`` for a move the other way, and 0
+otherwise. A zero crossing between R7 and the opening is held with the new sign
+and coded as zero of the old one by the check at R8.
 
 and while it stays open
 
@@ -65,7 +70,8 @@ The model reads the input only at the strobes and at the opening. The
 testbenches therefore set ``vin`` 1 ns before each rising edge and before each
 possible opening to its value at that instant, and the sample that a frame codes
 is ``held_input``, the input at the opening. Settling, hold droop, kickback and
-switch resistance are not modelled; each pedestal is one constant.
+switch resistance are not modelled beyond the pedestals and the flip shift, each
+of which is one constant.
 
 Parameters
 ----------
@@ -123,6 +129,14 @@ unreadable name stops the run with a non-zero exit (``tests/test_model.py``).
      - kT/C of the held sample, rms (V), sqrt(kT/C) on all of ``top`` at the
        corner's temperature, computed from the extracted capacitances
      - 12.5 uV at 25 C
+   * - ``open_delay``
+     - from the rising clock edge to the sampling switch's opening (s), inside
+       the clock's high half
+     - 0.599 us, from the model bench's flip run at tt (schematic blocks, extracted array)
+   * - ``flip_shift``
+     - held ``top`` after a move of the rest from the positive to the negative
+       side at R7, less that of a frame resting on the negative side throughout (V)
+     - -20.9 uV, from the same run
 
 A trim code up steers current to the preamp output on the side of ``top``, which
 lowers the toggle input, so ``trim_step`` is negative and the search converges.
@@ -236,3 +250,9 @@ With ``tests/cases/ideal.params`` (no parasitic, ``vref`` scaled so that one
 unit capacitor is exactly 32 units, no offset, noise or pedestal) every level
 lies within 5 nV of its G.711 position and every tone code equals
 ``g711.encode`` of its input (``tests/test_model.py``).
+
+The same tests step the input of one frame near R7 on that file. A step from
++20 to -20 units 1 us after R7 codes as zero of the positive sign with
+``open_delay`` at 3 us and as +20 units at 20 ns. A step between R6 and R7 codes
+the held input plus ``flip_shift`` after a move to the negative side and minus
+it after a move to the positive side.

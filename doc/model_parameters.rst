@@ -61,6 +61,19 @@ Extraction
      - none
      - sqrt(kT/C) with C all of ``top`` (the capacitors above and ``c_top``) and
        T the corner's temperature, computed
+   * - ``open_delay``
+     - the flip run below
+     - from the clock pin crossing half the supply at R7 to ``series_off`` doing
+       the same, the mean of its two frames
+   * - ``flip_shift``
+     - two frames of the sampling switch, the comparator, the array, the nine
+       bottom-plate switches and the string, their selects driven by sources,
+       the input 4 units below AGND, Gear integration at reltol 1e-4 and
+       vntol 1 nV. In the first frame the rest moves from the positive to the
+       negative side 30 ns after R7, and in the second it is on the negative
+       side from F0
+     - ``top`` less the input, averaged from 1 to 3 us after the opening, in the
+       first frame less the second
 
 The noise is an estimate. ngspice has no noise analysis of a clocked circuit, so
 the run takes the preamp at rest with the clock low and refers the noise that the
@@ -68,6 +81,25 @@ latch would sample to its input. The AGND buffer and the bias block put their ow
 noise on AGND, which reaches the comparator's other input. That share is written
 in the parameter file's header and left out of ``noise``, because AGND moves the
 sample and the decisions alike below the frame rate.
+
+The flip run integrates by Gear, because the trapezoidal rule rings on the
+floating top plate after the opening. With the header's tolerances its flip
+frame held ``top`` 36 uV away from where tighter tolerances and a finer step
+put it, so the run sets its own. Its selects step as the controller's would
+when the comparator's output changes at R7, and the run fails unless
+``top`` is kicked by more than 0.1 V in the first frame and by less than 50 mV
+in the second, both frames open within 10 ns of each other, and each window
+ends before F7. The model applies ``flip_shift`` to a move at R7 from the
+positive to the negative rest and its negative to a move the other way.
+
+On 2026-12-22 the flip run of ``signoff sim signoff/dromu.toml model`` (schematic
+blocks, extracted array) gave an opening delay of 0.599 us and a flip shift of
+-20.9 uV at tt, and 0.733 us and -16.2 uV at slow_cold. It took 185 s and 247 s
+of analysis time, the longest of the block runs. The same deck mirrored at tt (a
+move from the negative to the positive rest, the input 4 units above AGND) gave
++65.6 uV, three times the mirror image that the model assumes. With a shift of
+that size in both directions the model's idle channel noise at tt rose from 9.7
+to 14.2 dBrnC0.
 
 The pedestals are taken at AGND, where the decision levels of the low segments
 need them. The switch bench reads the input leg's opening at AGND +- 0.6 V as

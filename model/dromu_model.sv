@@ -15,7 +15,7 @@ module dromu_model (
   output logic [8:0] trim
 );
 
-  localparam real OPEN_DELAY_NS = 600.0;  // the sampling switch's own delay cell after R7
+  localparam real HIGH_NS = 3906.25;  // the clock's high half
 
   dromu_params p ();
 
@@ -118,12 +118,15 @@ module dromu_model (
   // TOP PLATE
   // Charge on top against AGND, q = sum_i cap_i (top - bottom_i) + c_top top.
   // While the switch conducts, top is its source. It opens with the pedestal of
-  // the plates' rest and a kT/C draw on top, and from then on q holds and
+  // the plates' rest, the flip shift if that rest moved at the last strobe and
+  // a kT/C draw on top, and from then on q holds and
   // top = (q + sum_i cap_i bottom_i) / total.
   real  total = 1.0;
   real  q = 0.0;
   real  held_input = 0.0;  // input at the last opening (V)
   real  held_noise = 0.0;  // kT/C drawn at the last opening (V)
+  real  open_delay_ns = 0.0;
+  int   strobe_side = 0;     // rest of the binary plates at the last strobe
   logic opened = 1'b0;
   logic was_on = 1'b0;
   logic was_vin = 1'b0;
@@ -137,6 +140,9 @@ module dromu_model (
     total = p.c_bias + p.c_top;
     for (int j = 0; j < 8; j++) total += p.c[j];
     stale = 1'b1;
+    open_delay_ns = p.open_delay * 1.0e9;
+    if (!(open_delay_ns > 0.0 && open_delay_ns < HIGH_NS))
+      $fatal(1, "model parameters: open_delay %g s does not fall inside the clock's high half", p.open_delay);
   end
 
   function automatic bit series_on();
@@ -151,11 +157,24 @@ module dromu_model (
   // The binary plates sit on vref or vss at R7, after a positive or a negative
   // decision, and on the tap bus through the calibration. Any other arrangement
   // at an opening counts as a conflict.
+  function automatic int rest_side();
+    if (sel_vref[7:0] === 8'hFF) return 1;
+    if (sel_vss_n[7:0] === 8'h00) return -1;
+    return 0;
+  endfunction
+
   function automatic real rest_pedestal();
-    if (sel_vref[7:0] === 8'hFF) return p.pedestal_pos;
-    if (sel_vss_n[7:0] === 8'h00) return p.pedestal_neg;
+    if (rest_side() > 0) return p.pedestal_pos;
+    if (rest_side() < 0) return p.pedestal_neg;
     if (sel_tap[7:0] !== 8'hFF) conflicts++;
     return p.pedestal;
+  endfunction
+
+  // flip_shift is taken for a move from the positive to the negative rest. A
+  // move the other way is given its mirror image, the opposite sign.
+  function automatic real rest_flip();
+    if (strobe_side == 0 || rest_side() == strobe_side) return 0.0;
+    return rest_side() < 0 ? p.flip_shift : -p.flip_shift;
   endfunction
 
   // The leg that was on gives the held input, so that tracking which ends with
@@ -164,7 +183,7 @@ module dromu_model (
     if (was_on && !series_on()) begin
       held_input = was_vin ? vin : 0.0;
       held_noise = p.ktc * gaussian(1'b1);
-      q = total * (held_input + rest_pedestal() + held_noise) - plate_sum();
+      q = total * (held_input + rest_pedestal() + rest_flip() + held_noise) - plate_sum();
     end
     was_on = series_on();
     was_vin = trk_vin === 1'b1;
@@ -175,7 +194,7 @@ module dromu_model (
   // cell's time, and cleared when both legs are off.
   always @(posedge clk)
     if (arm === 1'b1) begin
-      #(OPEN_DELAY_NS);
+      #(open_delay_ns);
       if (clk === 1'b1 && arm === 1'b1) opened = 1'b1;
     end
 
@@ -193,6 +212,7 @@ module dromu_model (
     real top;
     top = top_voltage();
     void'(plate_sum());
+    strobe_side = rest_side();
     if (rst_n === 1'b1 && (doubles > 0 || trk_vin === 1'b1 && trk_agnd === 1'b1)) conflicts++;
     threshold = toggle_input();
     cmp <= top > threshold + p.noise * gaussian(1'b0);

@@ -16,8 +16,10 @@ module dromu_params;
   real pedestal_pos;  // the same at R7 with the plates at the positive rest (V)
   real pedestal_neg;  // the same at R7 with the plates at the negative rest (V)
   real ktc;           // kT/C of the held sample, rms (V)
+  real open_delay;    // from the clock's rising edge to the sampling switch's opening (s)
+  real flip_shift;    // held top after a rest move at R7, positive to negative, less that without (V)
 
-  localparam int COUNT = 34;
+  localparam int COUNT = 36;
 
   string names [0:COUNT-1];
   bit    seen  [0:COUNT-1];
@@ -37,6 +39,8 @@ module dromu_params;
     names[31] = "pedestal_pos";
     names[32] = "pedestal_neg";
     names[33] = "ktc";
+    names[34] = "open_delay";
+    names[35] = "flip_shift";
   endtask
 
   function automatic bit is_space(byte character);
@@ -71,7 +75,9 @@ module dromu_params;
     else if (index == 30) pedestal = value;
     else if (index == 31) pedestal_pos = value;
     else if (index == 32) pedestal_neg = value;
-    else ktc = value;
+    else if (index == 33) ktc = value;
+    else if (index == 34) open_delay = value;
+    else flip_shift = value;
   endtask
 
   // READER

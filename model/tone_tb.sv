@@ -84,8 +84,8 @@ module tone_tb;
       edge_ns = (n - 0.5) * CLOCK_NS;
       #(edge_ns - 1.0 - $realtime);
       vin = sine(edge_ns);
-      #(dut.OPEN_DELAY_NS);
-      vin = sine(edge_ns + dut.OPEN_DELAY_NS);
+      #(dut.open_delay_ns);
+      vin = sine(edge_ns + dut.open_delay_ns);
     end
   end
 

@@ -15,10 +15,10 @@ xsw0 b0 vref tap sr0 sg0 st0 vdd vss dac_switch
 xsw1 b1 vref tap sr1 sg1 st1 vdd vss dac_switch
 xsw2 b2 vref tap sr2 sg2 st2 vdd vss dac_switch
 xsw3 b3 vref tap sr3 sg3 st3 vdd vss dac_switch
-xsw4 b4 vref tap sr4 sg4 st4 vdd vss dac_switch
-xsw5 b5 vref tap sr5 sg5 st5 vdd vss dac_switch
-xsw6 b6 vref tap sr6 sg6 st6 vdd vss dac_switch
-xsw7 b7 vref tap sr7 sg7 st7 vdd vss dac_switch
+xsw4 b4 vref tap sr4 sg4 st4 vdd vss dac_switch weight=2
+xsw5 b5 vref tap sr5 sg5 st5 vdd vss dac_switch weight=4
+xsw6 b6 vref tap sr6 sg6 st6 vdd vss dac_switch weight=8
+xsw7 b7 vref tap sr7 sg7 st7 vdd vss dac_switch weight=16
 xswb bb vref tap sr8 sg8 st8 vdd vss dac_switch
 xstring vref tap ts1 ts2 ts3 ts4 ts5 ts6 ts7 ts8 ts9 ts10 ts11 ts12 ts13 ts14 ts15
 + vdd vss rstring

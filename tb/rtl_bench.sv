@@ -98,8 +98,8 @@ module rtl_bench;
       edge_ns = (n - 0.5) * CLOCK_NS;
       #(edge_ns - 1.0 - $realtime);
       vin = input_at(edge_ns);
-      #(dut.OPEN_DELAY_NS);
-      vin = input_at(edge_ns + dut.OPEN_DELAY_NS);
+      #(dut.open_delay_ns);
+      vin = input_at(edge_ns + dut.open_delay_ns);
     end
   end
 

@@ -30,10 +30,11 @@ def benches(tmp_path_factory):
 
 
 def params(tmp_path, **changes):
-    """The ideal parameter file, with no kT/C, and some values replaced; a value
-    of None drops its line."""
+    """The ideal parameter file, with no kT/C or flip shift and the opening
+    0.6 us after R7, and some values replaced; a value of None drops its line."""
     lines = []
-    for line in (CASES / "ideal.params").read_text().splitlines() + ["ktc = 0"]:
+    extra = ["ktc = 0", "open_delay = 6e-7", "flip_shift = 0"]
+    for line in (CASES / "ideal.params").read_text().splitlines() + extra:
         name = line.split("=")[0].strip()
         if name not in changes:
             lines.append(line)
@@ -75,7 +76,7 @@ def test_reader_fails(benches, tmp_path, case, message):
     assert message in result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("name", ["pedestal_pos", "pedestal_neg", "ktc"])
+@pytest.mark.parametrize("name", ["pedestal_pos", "pedestal_neg", "ktc", "open_delay", "flip_shift"])
 def test_reader_needs_name(benches, tmp_path, name):
     result = subprocess.run(["vvp", "-n", str(benches["levels_tb"]), f"+params={params(tmp_path, **{name: None})}",
                              f"+out={tmp_path / 'levels.txt'}"], capture_output=True, text=True)
@@ -219,3 +220,113 @@ def test_idle_needs_a_shift(benches, tmp_path):
                              "+seed=1", f"+out={tmp_path / 'idle.txt'}"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "no +offset_shift=V" in result.stdout + result.stderr
+
+
+# STEP AROUND R7
+# One frame after calibration whose input steps from one level to another at a
+# given time from R7; the step comes 1 ns late so that it never meets an event.
+STEP_TB = """// Step testbench of the dromu model: one frame whose input steps near R7.
+`timescale 1ns / 1ps
+
+module step_tb;
+
+  localparam real CLOCK_NS = 7812.5;
+  localparam real UNIT_V = 0.6 / 8159.0;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  real        vin = 0.0;
+  real        before_units;
+  real        after_units;
+  real        step_ns;
+  logic [7:0] code;
+  logic       valid;
+  logic       ready;
+  logic [8:0] trim;
+
+  dromu_model dut (.clk(clk), .rst_n(rst_n), .vin(vin), .ovr_en(1'b0), .ovr_code(8'h00), .trim_ld(1'b0),
+                   .trim_in(9'd0), .code(code), .valid(valid), .ready(ready), .trim(trim));
+
+  initial begin
+    if (!$value$plusargs("before=%f", before_units) || !$value$plusargs("after=%f", after_units)
+        || !$value$plusargs("step_ns=%f", step_ns))
+      $fatal(1, "step_tb: no +before=U, +after=U or +step_ns=T");
+    vin = before_units * UNIT_V;
+  end
+
+  initial begin
+    #(CLOCK_NS / 2.0);
+    forever begin
+      clk = 1'b1;
+      #(CLOCK_NS / 2.0);
+      clk = 1'b0;
+      #(CLOCK_NS / 2.0);
+    end
+  end
+
+  initial begin
+    #105 rst_n = 1'b0;
+    #900 rst_n = 1'b1;
+  end
+
+  always @(posedge clk)
+    if (ready && dut.ctrl.run && dut.ctrl.phase == 4'd6)
+      vin <= #(CLOCK_NS + step_ns + 1.0) after_units * UNIT_V;
+
+  always @(posedge clk)
+    if (ready && valid) begin
+      $display("step_tb: code %02x, held input %.4f units, conflicts %0d", code, dut.held_input / UNIT_V,
+               dut.conflicts);
+      $finish;
+    end
+
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def step_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("step")
+    (folder / "step_tb.sv").write_text(STEP_TB)
+    built = folder / "step_tb.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(built), str(folder / "step_tb.sv"), *MODEL],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return built
+
+
+def step(step_bench, parameter_file, before, after, step_ns):
+    """(character, held input in units) of the frame with the step."""
+    result = subprocess.run(["vvp", "-n", str(step_bench), f"+params={parameter_file}", f"+before={before!r}",
+                             f"+after={after!r}", f"+step_ns={step_ns!r}"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = re.search(r"^step_tb: code ([0-9a-f]{2}), held input (\S+) units, conflicts (\d+)$", result.stdout, re.M)
+    assert found, result.stdout
+    assert found.group(3) == "0"
+    return int(found.group(1), 16), float(found.group(2))
+
+
+@pytest.mark.parametrize("open_delay, held, character", [
+    ("3e-6", -20.0, g711.character(True, 0)),
+    ("2e-8", 20.0, g711.encode(20.0)),
+])
+def test_crossing_after_r7(step_bench, tmp_path, open_delay, held, character):
+    # the input falls through zero 1 us after R7: a late opening holds the new
+    # sign, which the check at R8 codes as zero of the old one
+    parameter_file = params(tmp_path, open_delay=open_delay)
+    assert step(step_bench, parameter_file, 20.0, -20.0, 1000.0) == (character, pytest.approx(held))
+
+
+@pytest.mark.parametrize("before, after, coded", [
+    (20.0, -20.0, -20.0 + 8.16),
+    (-20.0, 20.0, 20.0 - 8.16),
+    (-20.0, -20.0, -20.0),
+])
+def test_flip_shift_after_a_move_at_r7(step_bench, tmp_path, before, after, coded):
+    # a step between R6 and R7 moves the rest at R7; 0.6 mV (8.16 units) of
+    # flip shift then goes on the held top against the move, and a frame that
+    # rests on one side throughout carries none
+    parameter_file = params(tmp_path, flip_shift="6e-4")
+    character, held = step(step_bench, parameter_file, before, after, -1000.0)
+    assert held == pytest.approx(after)
+    assert character == g711.encode(coded)
