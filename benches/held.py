@@ -109,16 +109,20 @@ def sevenths():
 
 
 def held_tops(trace):
-    """Mean of top from 1 to 3 us after each frame's opening, cut at F7, against
-    the input at the opening, in uV; the next frame's input is set meanwhile."""
+    """Mean of top - AGND from 1 to 3 us after each frame's opening, cut at F7,
+    less the input (vin - AGND) at the opening, in uV; the next frame's input
+    is set meanwhile. The comparator weighs top against AGND at the trials, so
+    a kick on AGND that has not settled by the opening is part of the error,
+    and the input at the opening, which rides on AGND, does not hide it."""
     tops = []
     for frame in range(len(SCHEDULE)):
         opened = opening(trace, strobe_s(frame, 7), vdd)
         begin = opened + WINDOW_START_S
         end = min(begin + WINDOW_LENGTH_S, fall_s(frame, 7) - BEFORE_FALL_S)
         grid = np.linspace(begin, end, 401)
-        held = np.interp(grid, trace["time"], trace["v(xdut.top)"]) - value_at(trace, "v(vin_s)", opened)
-        tops.append((opened, float(np.mean(held)) * 1e6))
+        seen = np.interp(grid, trace["time"], trace["v(xdut.top)"]) - np.interp(grid, trace["time"], trace["v(agnd)"])
+        level = value_at(trace, "v(vin_s)", opened) - value_at(trace, "v(agnd)", opened)
+        tops.append((opened, float(np.mean(seen) - level) * 1e6))
     return tops
 
 
@@ -134,7 +138,7 @@ def figures(trace, label):
     tops = held_tops(trace)
     for frame, ((kind, _, after), (opened, top)) in enumerate(zip(SCHEDULE, tops)):
         print(f"{label} frame {frame:2d} {kind:8s}: opened {(opened - strobe_s(frame, 7)) * 1e9:6.1f} ns "
-              f"after R7, held top {top:+8.2f} uV from the input")
+              f"after R7, held top {top:+8.2f} uV from the input, both against AGND")
         if kind in ("flip", "steady"):
             flipped = decision(trace, frame, 6) != decision(trace, frame, 7)
             if flipped != (kind == "flip") or decision(trace, frame, 7) != (after > 0):

@@ -58,7 +58,8 @@ else:
     print(f"pedestal_neg_uv = {params['pedestal_neg'] * 1e6:.2f}")
     print(f"ktc_uv = {params['ktc'] * 1e6:.2f}")
     print(f"open_delay_us = {params['open_delay'] * 1e6:.4f}")
-    print(f"flip_shift_uv = {params['flip_shift'] * 1e6:.2f}")
+    print(f"flip_shift_negative_uv = {params['flip_shift_negative'] * 1e6:.2f}")
+    print(f"flip_shift_positive_uv = {params['flip_shift_positive'] * 1e6:.2f}")
 
 # RUNS
 tone_bench = build(run_dir, "tone_compile", "tone_tb")

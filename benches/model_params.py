@@ -7,12 +7,12 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from decks import header, read
+from decks import OPENING_FROM_S, OPENING_TO_S, header, opening_steps, read
 from frames import CLOCK_S, ROOT
 
 NAMES = (["vref"] + [f"c{bit}" for bit in range(8)] + ["c_bias", "c_top"] + [f"tap{tap}" for tap in range(1, 16)]
          + ["offset", "trim_step", "half_lsb", "noise", "pedestal", "pedestal_pos", "pedestal_neg", "ktc",
-            "open_delay", "flip_shift"])
+            "open_delay", "flip_shift_negative", "flip_shift_positive"])
 BOTTOMS = ["b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "bb"]
 TAPS = range(1, 16)
 
@@ -387,22 +387,19 @@ def pedestal(name):
 
 
 # FLIP AT R7
-# Two frames on the array, the nine plate switches and the string, with the
+# Four frames on the array, the nine plate switches and the string, with the
 # selects driven as the controller drives them and the input a few units below
-# AGND. In the first frame the plates rest on the positive side from F0 and move
-# to the negative side just after R7, as they do when the comparator's output
-# changes there. In the second they rest on the negative side from F0. The
-# flip shift is the first frame's held top less the second's, each against the
+# AGND in all four. A flip frame rests on one side from F1 and moves to the
+# other just after R7, as the plates do when the comparator's output changes
+# there. A steady frame rests on the side that the flip moved to from F1. Each
+# shift is its flip frame's held top less its steady frame's, each against the
 # input and averaged over a window after the opening. The opening delay runs
-# from the clock pin to series_off, in both frames.
+# from the clock pin to series_off, over all four frames.
 #
 # Gear, because the trapezoidal rule rings on the floating top plate after the
-# opening. With the header's tolerances the flip frame's held top came out 36 uV
-# off at tt, although the preamp had settled by the opening. These tolerances
-# take 1.12 times the header's time points, and the switch bench's with a 5 ns
-# step agreed with them within 0.7 uV. The input leg turns on at 0.2 us, so
-# that its boost capacitor charges and the open latch clears from the operating
-# point.
+# opening, and every opening is stepped as in the whole-coder decks. The input
+# leg turns on at 0.2 us, so that its boost capacitor charges and the open
+# latch clears from the operating point.
 FLIP_INPUT_UNITS = -4.0
 UNIT_V = 0.6 / 8159
 FLIP_AFTER_R7_S = 30e-9
@@ -411,7 +408,14 @@ TRACK_ON_S = 0.2e-6
 HELD_START_S = 1e-6           # after the opening
 HELD_LENGTH_S = 2e-6
 FRAME_CLOCKS = 16
-FLIP_FRAMES = {"flip": 0, "steady": 1}
+SIDES = {1: ("vref", 15), -1: ("vss", 1)}  # binary plates' leg, bias capacitor's tap
+FLIP_FRAMES = {                            # rest from F1, rest after R7
+    "flip_negative": (1, -1),
+    "steady_negative": (-1, -1),
+    "flip_positive": (-1, 1),
+    "steady_positive": (1, 1),
+}
+FLIP_OPTIONS = ".options method=gear reltol=1e-4 vntol=1e-9"
 
 
 def wave(changes):
@@ -433,14 +437,13 @@ def flip():
     def strobe(frame):
         return fall(frame, 7.5)
 
-    # rest of the plates (binary plates' leg, bias capacitor's tap) from each instant on
-    rests = [
-        (0.0, "tap", 8),
-        (fall(0, 1), "vref", 15),
-        (strobe(0) + FLIP_AFTER_R7_S, "vss", 1),
-        (fall(1, 0), "tap", 8),
-        (fall(1, 1), "vss", 1),
-    ]
+    # PLATE RESTS
+    # Parked on the mid tap through F0 of every frame, as the controller does.
+    rests = []
+    for frame, (before, after) in enumerate(FLIP_FRAMES.values()):
+        rests += [(fall(frame, 0), "tap", 8), (fall(frame, 1), *SIDES[before])]
+        if after != before:
+            rests.append((strobe(frame) + FLIP_AFTER_R7_S, *SIDES[after]))
     lines = ["xstring vref tap " + " ".join(f"ts{index}" for index in TAPS) + " vdd 0 rstring"]
     lines += [f"vts{index} ts{index} 0 {wave([(when, tap != index) for when, _, tap in rests])}" for index in TAPS]
     switches = plate_switches()
@@ -450,8 +453,16 @@ def flip():
             levels = [(when, LEGS["tap" if name == "bb" else plates][position] != "0") for when, plates, _ in rests]
             lines.append(f"v{kind}{index} {kind}{index} 0 {wave(levels)}")
 
-    tracking = [(0.0, False), (TRACK_ON_S, True), (fall(0, 8), False), (fall(1, 0), True), (fall(1, 8), False)]
-    armed = [(0.0, False), (fall(0, 7), True), (fall(0, 8), False), (fall(1, 7), True), (fall(1, 8), False)]
+    # TRACKING AND ARMING
+    frames = range(len(FLIP_FRAMES))
+    tracking = [(0.0, False), (TRACK_ON_S, True)]
+    armed = [(0.0, False)]
+    for frame in frames:
+        if frame:
+            tracking.append((fall(frame, 0), True))
+        tracking.append((fall(frame, 8), False))
+        armed += [(fall(frame, 7), True), (fall(frame, 8), False)]
+    strobes = [strobe(frame) for frame in frames]
     body = "\n".join([
         read(ROOT, "benches", "harness.spice"),
         CORE,
@@ -462,41 +473,52 @@ def flip():
         "vtrka trk_agnd 0 0",
         f"varm arm 0 {wave(armed)}",
         *trim_lines(256, 0),
+        opening_steps(strobes),
     ])
 
-    control = [f"let half = {vdd / 2}", f"tran 10n {fall(1, 8):.9g}", "let held = v(top) - v(vin)"]
-    for name, frame in FLIP_FRAMES.items():
+    # MEASUREMENTS
+    # The kick is top's largest excursion from the input, toward the final
+    # rest, between R7 and the opening.
+    control = [f"let half = {vdd / 2}", f"tran 10n {fall(len(FLIP_FRAMES) - 1, 8):.9g}", "let held = v(top) - v(vin)"]
+    for frame, (name, (_, after)) in enumerate(FLIP_FRAMES.items()):
         control += [
             f"meas tran strobe_{name} when v(clk)=$&half rise={FRAME_CLOCKS * frame + 8}",
             f"meas tran opened_{name} when v(xsample.series_off)=$&half rise=1 td=$&strobe_{name}",
-            f"meas tran kick_{name} min held from=$&strobe_{name} to=$&opened_{name}",
+            f"meas tran kick_{name} {'min' if after < 0 else 'max'} held from=$&strobe_{name} to=$&opened_{name}",
             f"let start_{name} = opened_{name} + {HELD_START_S!r}",
             f"let end_{name} = start_{name} + {HELD_LENGTH_S!r}",
             f"meas tran held_{name} avg held from=$&start_{name} to=$&end_{name}",
             f"let delay_{name} = opened_{name} - strobe_{name}",
-            f"let margin_{name} = {strobe(frame) + CLOCK_S / 2!r} - end_{name}",
-            f"print delay_{name} kick_{name} held_{name} margin_{name}",
+            f"let stepped_{name} = opened_{name} - {strobes[frame]!r}",
+            f"let margin_{name} = {strobes[frame] + CLOCK_S / 2!r} - end_{name}",
+            f"print delay_{name} stepped_{name} kick_{name} held_{name} margin_{name}",
         ]
-    wanted = [f"{kind}_{name}" for name in FLIP_FRAMES for kind in ("delay", "kick", "held", "margin")]
-    values = simulate("flip", deck("held shift after a flip at R7", body, "\n".join(control),
-                                   ".options method=gear reltol=1e-4 vntol=1e-9"), wanted)
+    wanted = [f"{kind}_{name}" for name in FLIP_FRAMES for kind in ("delay", "stepped", "kick", "held", "margin")]
+    values = simulate("flip", deck("held shifts after a flip at R7", body, "\n".join(control), FLIP_OPTIONS), wanted)
 
-    for name in FLIP_FRAMES:
-        if not 0.1e-6 < values[f"delay_{name}"] < 1.6e-6:
-            sys.exit(f"model parameters, flip: the switch opened {values[f'delay_{name}'] * 1e6:.2f} us after R7 "
-                     f"in the {name} frame")
+    # CHECKS
+    # Every opening must fall inside its stepped window, and the rest move must
+    # show on top before the opening in the flip frames only.
+    delays = [values[f"delay_{name}"] for name in FLIP_FRAMES]
+    for name, (before, after) in FLIP_FRAMES.items():
+        since = values[f"stepped_{name}"]
+        if not OPENING_FROM_S < since < OPENING_TO_S:
+            sys.exit(f"model parameters, flip: the switch opened {since * 1e6:.3f} us after R7 in the {name} frame, "
+                     "outside its stepped window")
         if values[f"margin_{name}"] < 0:
             sys.exit(f"model parameters, flip: the {name} frame's window runs past F7")
-    if abs(values["delay_flip"] - values["delay_steady"]) > 10e-9:
-        sys.exit("model parameters, flip: the two frames opened "
-                 f"{values['delay_flip'] * 1e9:.1f} and {values['delay_steady'] * 1e9:.1f} ns after R7")
-    # The rest move must show on top before the opening, and only in the flip frame.
-    if values["kick_flip"] > -0.1 or values["kick_steady"] < -0.05:
-        sys.exit(f"model parameters, flip: top went {values['kick_flip']:.3f} V and {values['kick_steady']:.3f} V "
-                 "from the input between R7 and the opening")
-    return {"open_delay": (values["delay_flip"] + values["delay_steady"]) / 2,
-            "flip_shift": values["held_flip"] - values["held_steady"],
-            "held_steady": values["held_steady"]}
+        kick = after * values[f"kick_{name}"]
+        if (before != after and kick < 0.1) or (before == after and kick > 0.05):
+            sys.exit(f"model parameters, flip: top went {values[f'kick_{name}']:+.3f} V from the input between R7 "
+                     f"and the opening in the {name} frame")
+    if max(delays) - min(delays) > 10e-9:
+        sys.exit("model parameters, flip: the frames opened " + ", ".join(f"{delay * 1e9:.1f}" for delay in delays)
+                 + " ns after R7")
+    return {"open_delay": sum(delays) / len(delays),
+            "flip_shift_negative": values["held_flip_negative"] - values["held_steady_negative"],
+            "flip_shift_positive": values["held_flip_positive"] - values["held_steady_positive"],
+            "held_steady_negative": values["held_steady_negative"],
+            "held_steady_positive": values["held_steady_positive"]}
 
 
 def read_params(path):
@@ -570,7 +592,8 @@ def main():
         *pedestals,
         ("ktc", ktc),
         ("open_delay", opening["open_delay"]),
-        ("flip_shift", opening["flip_shift"]),
+        ("flip_shift_negative", opening["flip_shift_negative"]),
+        ("flip_shift_positive", opening["flip_shift_positive"]),
     ]
     lines = [f"# model parameters at {corner}, {vdd:g} V, {temperature_c:g} C, "
              "from the block runs of benches/model_params.py",
@@ -579,9 +602,10 @@ def main():
              "# pedestal at a calibration vote with the plates parked, pedestal_pos and pedestal_neg at R7 "
              "at each sign's rest",
              f"# ktc is sqrt(kT/C) on all of top at {temperature_c:g} C, computed, not simulated",
-             "# open_delay from the clock pin to series_off, flip_shift from a move of the rest from the positive "
-             "to the negative side at R7 (Gear), where the frame without the move held top "
-             f"{opening['held_steady'] * 1e6:+.2f} uV from the input"]
+             "# open_delay from the clock pin to series_off, flip_shift_negative and flip_shift_positive from a move "
+             "of the rest to that side at R7 (Gear, openings stepped), where the frames without a move held top "
+             f"{opening['held_steady_negative'] * 1e6:+.2f} uV (negative rest) and "
+             f"{opening['held_steady_positive'] * 1e6:+.2f} uV (positive rest) from the input"]
     lines += [f"{name} = {value:.9g}" for name, value in parameters]
     with open(target, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -170,11 +170,12 @@ module dromu_model (
     return p.pedestal;
   endfunction
 
-  // flip_shift is taken for a move from the positive to the negative rest. A
-  // move the other way is given its mirror image, the opposite sign.
+  // Each direction of a rest move at R7 has its own shift: the binary plates'
+  // legs to vref and to vss settle through different devices, so the two are
+  // not mirror images, and the block run measures each.
   function automatic real rest_flip();
     if (strobe_side == 0 || rest_side() == strobe_side) return 0.0;
-    return rest_side() < 0 ? p.flip_shift : -p.flip_shift;
+    return rest_side() < 0 ? p.flip_shift_negative : p.flip_shift_positive;
   endfunction
 
   // The leg that was on gives the held input, so that tracking which ends with

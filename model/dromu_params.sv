@@ -17,9 +17,10 @@ module dromu_params;
   real pedestal_neg;  // the same at R7 with the plates at the negative rest (V)
   real ktc;           // kT/C of the held sample, rms (V)
   real open_delay;    // from the clock's rising edge to the sampling switch's opening (s)
-  real flip_shift;    // held top after a rest move at R7, positive to negative, less that without (V)
+  real flip_shift_negative;  // held top after a rest move to the negative side at R7, less that without (V)
+  real flip_shift_positive;  // held top after a rest move to the positive side at R7, less that without (V)
 
-  localparam int COUNT = 36;
+  localparam int COUNT = 37;
 
   string names [0:COUNT-1];
   bit    seen  [0:COUNT-1];
@@ -40,7 +41,8 @@ module dromu_params;
     names[32] = "pedestal_neg";
     names[33] = "ktc";
     names[34] = "open_delay";
-    names[35] = "flip_shift";
+    names[35] = "flip_shift_negative";
+    names[36] = "flip_shift_positive";
   endtask
 
   function automatic bit is_space(byte character);
@@ -77,7 +79,8 @@ module dromu_params;
     else if (index == 32) pedestal_neg = value;
     else if (index == 33) ktc = value;
     else if (index == 34) open_delay = value;
-    else flip_shift = value;
+    else if (index == 35) flip_shift_negative = value;
+    else flip_shift_positive = value;
   endtask
 
   // READER

@@ -14,26 +14,8 @@ xrln3 rln2 pre_n vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrlp1 vdd rlp1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrlp2 rlp1 rlp2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrlp3 rlp2 pre_p vss sky130_fd_pr__res_high_po w=0.35 l=20
-xcfn filter_n vss sky130_fd_pr__cap_mim_m3_1 w=52.5 l=52.5 ; 5.6 pF switched and 0.5 pF fixed, 16 uV of noise at tt and 18 uV at fast_hot, pole near 0.45 MHz
-xcfp filter_p vss sky130_fd_pr__cap_mim_m3_1 w=52.5 l=52.5
-xcrn pre_n vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.5 pF always on, about 30 ns while released
-xcrp pre_p vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-
-* FILTER RELEASE
-* The filter capacitors let go of the outputs once the output latch has taken a
-* decision, so the preamp follows the top plate within tens of ns after a rest
-* move at R7 and sits at rest when the sampling switch opens. They hold their
-* charge meanwhile and are back from ck falling, ten time constants before the
-* next strobe. The release waits for set_only or rst_only, because resolved
-* rises while both StrongARM nodes are still dipping together.
-xfn pre_n holding filter_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 0.7 kOhm at slow_cold, 1.3 % of the load
-xfp pre_p holding filter_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfreepa freem set_only vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfreepb free rst_only freem vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfreena free set_only vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfreenb free rst_only vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xholdn holding free vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two switch gates
-xholdp holding free vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcfn pre_n vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 ; 6.1 pF, 16 uV of noise at tt and 18 uV at fast_hot, pole near 0.45 MHz
+xcfp pre_p vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * MILLER NEUTRALIZATION
 * Each input is coupled to the opposite output by about Cgd plus the clamp's Cgs. This takes
@@ -218,10 +200,6 @@ cwu7 u7 vss 3f
 cwu6 u6 vss 2f
 cwitrim itrim vss 10f
 cwntail ntail vss 5f
-cwfiltern filter_n vss 3f
-cwfilterp filter_p vss 3f
-cwholding holding vss 3f
-cwfree free vss 1f
 
 * SR LATCH HOLD
 * 14 fF on each node, about ten times its own, so that the solver's charge

@@ -33,7 +33,7 @@ def params(tmp_path, **changes):
     """The ideal parameter file, with no kT/C or flip shift and the opening
     0.6 us after R7, and some values replaced; a value of None drops its line."""
     lines = []
-    extra = ["ktc = 0", "open_delay = 6e-7", "flip_shift = 0"]
+    extra = ["ktc = 0", "open_delay = 6e-7", "flip_shift_negative = 0", "flip_shift_positive = 0"]
     for line in (CASES / "ideal.params").read_text().splitlines() + extra:
         name = line.split("=")[0].strip()
         if name not in changes:
@@ -76,7 +76,8 @@ def test_reader_fails(benches, tmp_path, case, message):
     assert message in result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("name", ["pedestal_pos", "pedestal_neg", "ktc", "open_delay", "flip_shift"])
+@pytest.mark.parametrize("name", ["pedestal_pos", "pedestal_neg", "ktc", "open_delay",
+                                  "flip_shift_negative", "flip_shift_positive"])
 def test_reader_needs_name(benches, tmp_path, name):
     result = subprocess.run(["vvp", "-n", str(benches["levels_tb"]), f"+params={params(tmp_path, **{name: None})}",
                              f"+out={tmp_path / 'levels.txt'}"], capture_output=True, text=True)
@@ -319,14 +320,16 @@ def test_crossing_after_r7(step_bench, tmp_path, open_delay, held, character):
 
 @pytest.mark.parametrize("before, after, coded", [
     (20.0, -20.0, -20.0 + 8.16),
-    (-20.0, 20.0, 20.0 - 8.16),
+    (-20.0, 20.0, 20.0 - 4.08),
     (-20.0, -20.0, -20.0),
+    (20.0, 20.0, 20.0),
 ])
 def test_flip_shift_after_a_move_at_r7(step_bench, tmp_path, before, after, coded):
-    # a step between R6 and R7 moves the rest at R7; 0.6 mV (8.16 units) of
-    # flip shift then goes on the held top against the move, and a frame that
-    # rests on one side throughout carries none
-    parameter_file = params(tmp_path, flip_shift="6e-4")
+    # a step between R6 and R7 moves the rest at R7; the shift of that
+    # direction (0.6 mV, 8.16 units, to the negative side; -0.3 mV, 4.08 units,
+    # to the positive side) then goes on the held top, and a frame that rests
+    # on one side throughout carries none
+    parameter_file = params(tmp_path, flip_shift_negative="6e-4", flip_shift_positive="-3e-4")
     character, held = step(step_bench, parameter_file, before, after, -1000.0)
     assert held == pytest.approx(after)
     assert character == g711.encode(coded)
