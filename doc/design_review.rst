@@ -274,16 +274,20 @@ array was extracted.
        at slow_cold, commit d70ebec, extracted array. The model's rest is
        instantaneous and cannot show it.
      - serious
-     - The comparator's filter capacitors are switched out, by nfet switches
-       in their bottom plates, while the latch holds a decision, from the
-       latch's ``resolved`` signal until ``ck`` falls. The preamp then follows
-       ``top`` within tens of ns after a rest move and sits at rest when the
-       switch opens. The capacitors are back ten time constants before the
-       next strobe, so the noise at each decision is unchanged. The held shift
-       after a flip at R7 is budgeted at 10 uV, and the model takes it from a
-       block run at each corner.
-     - Project row ``held_flip_shift`` (held bench, every corner);
-       ``make idle-seeds`` at the three corners.
+     - Four attempts (*Design failures*, "The held top moved after a flip at
+       R7"). Releasing the preamp's filter while the latch holds a decision
+       settled the preamp by the opening but left the held top 44 to 55 uV
+       off after a flip to the positive side and coded a zero-input frame at
+       fast_hot, so it was taken out again. Widening the rest legs of the
+       upper plates settled ``top`` against the input (kept). Measured against
+       AGND, which the comparator sees at the trials, a flip to the positive
+       side still shifts the held top by +35 to +52 uV: the AGND-side input
+       device's gate charge kicks AGND when ``top`` jumps, and the AGND loop
+       has not restored it by the opening. A doubled series switch failed the
+       pedestal row, and faster AGND loops only moved the residue. The model
+       takes the shift in each direction from a block run at each corner.
+     - Project row ``held_flip_shift`` (held bench, every corner), missed and
+       in ``signoff/pending``; ``make idle-seeds`` at the three corners.
    * - 29
      - After the opening the trapezoidal rule rang on the floating ``top``
        (-20 to -100 uV on 0.2 to 0.5 us steps), and the steady held top sat
@@ -294,9 +298,11 @@ array was extracted.
        d70ebec, extracted array.
      - serious
      - The held figures come from the held bench, a short whole-coder deck
-       integrated by Gear (*Simulation*, "The trapezoidal rule rings on the
-       floating top plate"). The pending row ``opening_step`` stays until they
-       are met.
+       integrated by Gear with every opening stepped, which holds the top at
+       zero input within +0.2 to +4.9 uV over the corners (*Simulation*, "The
+       trapezoidal rule rings on the floating top plate"). The long decks keep
+       the trapezoidal rule, and the pending row ``opening_step`` stays until
+       the held rows are all met.
      - Project rows ``held_top_zero`` and ``held_scatter`` (held bench, Gear
        integration in that deck).
    * - 30
@@ -342,7 +348,9 @@ array was extracted.
        trapezoidal opening.
      - serious
      - The microvolt rows run on one short whole-coder deck with the setting
-       that resolves the opening. The long decks keep the trapezoidal rule.
+       that resolves the opening (Gear, every opening stepped). The long decks
+       keep the trapezoidal rule. ``make held-scatter`` moved no held figure by
+       more than 0.45 uV (2026-12-22, with either comparator).
      - The held bench, averaged over a window and over two frames of each
        kind, and rerun with the bridge delays at 0.3 ns instead of 0.2 ns;
        row ``held_scatter``, at most 2 uV.
@@ -364,9 +372,10 @@ array was extracted.
        gives 0.83 us at slow_cold (0.7 allowance at the worst phase), and only
        the tt tone, crossing 0.2 us after R7, was checked.
      - serious
-     - The preamp recovers through the filter release of case 28, with no
-       later opening. A zero-crossing case runs at every corner, 20 ns after
-       R7, and the model takes its opening delay from a block run at each
-       corner.
+     - The opening was not moved. A zero-crossing case runs at every corner,
+       20 ns after R7, and the tone bench's crossing moved to the same phase;
+       the model takes its opening delay from a block run at each corner.
+       The held bench gave 0.42 to 0.60 allowance (``make held-scatter``,
+       2026-12-22).
      - Project row ``crossing_miss`` (held bench, every corner, crossing 20 ns
        after R7, rising and falling); the model's opening delay per corner.

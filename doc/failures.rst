@@ -246,33 +246,58 @@ so the change came from the capacitors' dynamics: the latch's kickback, a tenth
 of what it was in the comparator bench, or the slower preamp between votes.
 Which of the two moved seed 7 was not isolated.
 
-The preamp was off balance at the opening after a flip at R7 (open)
--------------------------------------------------------------------
+The held top moved after a flip at R7 (open)
+--------------------------------------------
 
 The zero-input bench on the eight seeds at the three corners (commit d70ebec,
 2026-12-22, schematic blocks with the extracted array) coded the first step in
 2 of 48 frames at slow_cold, on seeds 6 and 8, with the held top at +136 and
-+142 uV. At that corner the held top jumped in single frames between -79 and
-+142 uV against a steady +21 uV. In a frame whose tracking decision flipped at
-R7, the rest move kicked ``top`` by about 0.5 V before the opening. The switch
-restored ``top``, but ``pre_n`` - ``pre_p`` was still 70 mV at the opening and
-settled over 2 us, which moved the floating ``top`` by 17 uV after the opening
-through what the neutralization leaves of Cgd. The preamp's filter capacitors
-(6.1 pF, a pole near 0.45 MHz) set that recovery. With the input stepped so
-that the decision flips at R7, the same slow_cold deck integrated by Gear held
-the top at +47.7 uV against +1.0 to +1.6 uV in the frames without a flip. That
-held shift of about 46 uV (0.6 units) is the circuit's. With the comparator's
-noise, which the transient does not simulate, the decision at R7 would flip in
-about half the frames at zero input. The ringing of the trapezoidal rule in the
-same frame is a solver trap (*Simulation*, "The trapezoidal rule rings on the
-floating top plate").
-
++142 uV. In a frame whose tracking decision flips at R7, the rest move kicks
+``top`` by 0.2 to 0.5 V some 0.6 us before the opening. With the input stepped
+so that the decision flips at R7, the same slow_cold deck integrated by Gear
+held the top at +47.7 uV against +1.0 to +1.6 uV in the frames without a flip.
 A later opening is no cure, because a zero crossing between R7 and the opening
-is coded as zero of the old sign. The comparator's filter capacitors are now
-switched out while the latch holds a decision, from the latch's ``resolved``
-signal until ``ck`` falls, by nfet switches in their bottom plates. The preamp
-then follows ``top`` within tens of ns after a rest move and sits at rest when
-the sampling switch opens. The capacitors are back ten time constants before
-the next strobe, so the noise at each decision is unchanged. The held bench's
-row ``held_flip_shift`` (10 uV, every corner) and ``make idle-seeds`` at the
-three corners check the fix. No figures of it are recorded yet.
+is coded as zero of the old sign. Row ``held_flip_shift`` (held bench, 10 uV,
+every corner) measures it. Four attempts, all on 2026-12-22 with schematic
+blocks and the extracted array:
+
+1. The preamp's filter capacitors were switched out while the output latch
+   held a decision (5.6 pF through pfet switches from ``set_only`` or
+   ``rst_only`` until ``ck`` fell, 0.5 pF fixed; commit 7f1b374). A first
+   version switched nfets in their bottom plates from ``resolved``, which rises
+   while both StrongARM nodes still dip, and the latch flipped. The second
+   left the preamp within 0.2 mV of rest at the opening, yet the held top
+   against AGND moved by +44.1, +54.4 and +54.6 uV after a flip to the
+   positive side (slow_cold, tt, fast_hot) and -13.0, -15.8 and -20.1 uV to the
+   negative side, and one of two zero-input frames at fast_hot coded the first
+   negative step (``make held-scatter`` on 7f1b374, recomputed against AGND
+   from its traces). The comparator went back to the fixed 6.1 pF filter
+   (commit 0b270ca).
+2. The rest legs of the upper plates were widened with the plate (``weight``
+   2 to 16 in ``spice/dac_switch.spice``), so that the bottom plates, and
+   ``top`` with them, settle before the opening. On the released-filter
+   comparator at slow_cold the held top against the input after a flip to the
+   positive side went from +85 uV with equal legs to +20 uV with these. Kept.
+3. The series switch was doubled (0.91 to 0.45 kOhm at slow_cold), to restore
+   ``top`` faster. The pedestal at fast_hot went to -52 to -65 uV against the
+   50 uV row, and the droop to -33 uV; not kept.
+4. The held bench had compared ``top`` with the input at the opening, and the
+   input rides on AGND, so it could not see AGND move. Against AGND, the fixed
+   filter with the wider legs held +35.1, +44.5 and +52.0 uV after a flip to
+   the positive side (slow_cold, tt, fast_hot) and -4.7, -5.3 and -9.6 uV to
+   the negative side. A move to the positive side lifts ``top``, the
+   comparator's input pair steers its tail up with it, and the gate charge of
+   the AGND-side device leaves AGND: -0.45 mV on its 50 pF, then +0.2 mV as
+   the charge returns with ``top``, and +22 to +25 uV still there at the
+   opening, which the held sample keeps. Doubling the AGND amplifier's
+   currents (tail 2 uA, sink 24 uA; phase margin 65.4 deg at fast_hot) gave
+   shifts of 2.1, 3.1 and 4.1 uV, but only because AGND's overshoot now
+   crosses the opening at -21 to -40 uV and cancels ``top``'s own +26 to
+   +36 uV; one zero-input frame at fast_hot coded the first negative step.
+   Four times the currents gave -78 uV at slow_cold. Not kept.
+
+The held bench now weighs ``top`` - AGND after the opening against
+``vin`` - AGND at the opening. The kick has to go at its source, the
+AGND-side input device's gate charge when ``top`` jumps, or ``top`` and AGND
+both have to settle before the opening without a later one. Row
+``held_flip_shift`` stays in ``signoff/pending`` with these figures.

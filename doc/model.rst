@@ -46,10 +46,12 @@ where ``p`` follows the selects of ``b0`` to ``b7`` at that moment:
 ``pedestal_neg`` with all on ``vss`` (a negative one) and ``pedestal`` with all
 on the tap bus (parked, as at every vote of the calibration). The calibration's
 votes therefore centre the toggle input on ``pedestal``, and a frame's held
-sample carries the pedestal of its sign. ``f`` is ``flip_shift`` when the binary
-plates moved from ``vref`` to ``vss`` at the last strobe (the decision at R7
-differs from the one at R6), ``-flip_shift`` for a move the other way, and 0
-otherwise. A zero crossing between R7 and the opening is held with the new sign
+sample carries the pedestal of its sign. ``f`` is ``flip_shift_negative`` when
+the binary plates moved from ``vref`` to ``vss`` at the last strobe (the
+decision at R7 differs from the one at R6), ``flip_shift_positive`` for a move
+from ``vss`` to ``vref``, and 0 otherwise. The two are measured apart, since a
+move to the positive side lifts ``top`` and turns off the comparator's AGND-side
+input device, which kicks AGND, while a move to the negative side does not. A zero crossing between R7 and the opening is held with the new sign
 and coded as zero of the old one by the check at R8.
 
 and while it stays open
@@ -132,11 +134,17 @@ unreadable name stops the run with a non-zero exit (``tests/test_model.py``).
    * - ``open_delay``
      - from the rising clock edge to the sampling switch's opening (s), inside
        the clock's high half
-     - 0.599 us, from the model bench's flip run at tt (schematic blocks, extracted array)
-   * - ``flip_shift``
+     - 0.599 us, from the model bench's flip run at tt (``signoff sim`` of the
+       model bench on commit 0b270ca's circuits, 2026-12-22; schematic blocks,
+       extracted array)
+   * - ``flip_shift_negative``
      - held ``top`` after a move of the rest from the positive to the negative
-       side at R7, less that of a frame resting on the negative side throughout (V)
-     - -20.9 uV, from the same run
+       side at R7, less that of a frame resting on the negative side throughout,
+       both against the input (V)
+     - -9.71 uV, from the same run
+   * - ``flip_shift_positive``
+     - the same for a move from the negative to the positive side (V)
+     - +54.2 uV, from the same run
 
 A trim code up steers current to the preamp output on the side of ``top``, which
 lowers the toggle input, so ``trim_step`` is negative and the search converges.
@@ -254,5 +262,7 @@ lies within 5 nV of its G.711 position and every tone code equals
 The same tests step the input of one frame near R7 on that file. A step from
 +20 to -20 units 1 us after R7 codes as zero of the positive sign with
 ``open_delay`` at 3 us and as +20 units at 20 ns. A step between R6 and R7 codes
-the held input plus ``flip_shift`` after a move to the negative side and minus
-it after a move to the positive side.
+the held input plus ``flip_shift_negative`` after a move to the negative side
+and plus ``flip_shift_positive`` after a move to the positive side, each with
+its own value (0.6 mV and -0.3 mV in the test), and the held input alone in a
+frame that rests on one side throughout.

@@ -65,15 +65,15 @@ Extraction
      - the flip run below
      - from the clock pin crossing half the supply at R7 to ``series_off`` doing
        the same, the mean of its two frames
-   * - ``flip_shift``
-     - two frames of the sampling switch, the comparator, the array, the nine
+   * - ``flip_shift_negative``, ``flip_shift_positive``
+     - four frames of the sampling switch, the comparator, the array, the nine
        bottom-plate switches and the string, their selects driven by sources,
-       the input 4 units below AGND, Gear integration at reltol 1e-4 and
-       vntol 1 nV. In the first frame the rest moves from the positive to the
-       negative side 30 ns after R7, and in the second it is on the negative
-       side from F0
-     - ``top`` less the input, averaged from 1 to 3 us after the opening, in the
-       first frame less the second
+       the input 4 units below AGND and riding on it, Gear integration at
+       reltol 1e-4 and vntol 1 nV, each opening stepped as in the whole-coder
+       decks. Two frames move the rest 30 ns after R7, one to each side, and
+       two rest on the side that a move reaches from F1 on
+     - ``top`` less the input, averaged from 1 to 3 us after the opening, in
+       each flip frame less its steady frame
 
 The noise is an estimate. ngspice has no noise analysis of a clocked circuit, so
 the run takes the preamp at rest with the clock low and refers the noise that the
@@ -83,23 +83,30 @@ in the parameter file's header and left out of ``noise``, because AGND moves the
 sample and the decisions alike below the frame rate.
 
 The flip run integrates by Gear, because the trapezoidal rule rings on the
-floating top plate after the opening. With the header's tolerances its flip
-frame held ``top`` 36 uV away from where tighter tolerances and a finer step
-put it, so the run sets its own. Its selects step as the controller's would
-when the comparator's output changes at R7, and the run fails unless
-``top`` is kicked by more than 0.1 V in the first frame and by less than 50 mV
-in the second, both frames open within 10 ns of each other, and each window
-ends before F7. The model applies ``flip_shift`` to a move at R7 from the
-positive to the negative rest and its negative to a move the other way.
+floating top plate after the opening, and steps every opening as the
+whole-coder decks do. With the header's tolerances its flip frame held ``top``
+36 uV away from where tighter tolerances and a finer step put it, so the run
+sets its own. Its selects step as the controller's would when the comparator's
+output changes at R7, and the run fails unless ``top`` is kicked by more than
+0.1 V toward the new rest in each flip frame and by less than 50 mV in each
+steady frame, every opening falls inside its stepped window, all four open
+within 10 ns of each other, and each window ends before F7.
 
-On 2026-12-22 the flip run of ``signoff sim signoff/dromu.toml model`` (schematic
-blocks, extracted array) gave an opening delay of 0.599 us and a flip shift of
--20.9 uV at tt, and 0.733 us and -16.2 uV at slow_cold. It took 185 s and 247 s
-of analysis time, the longest of the block runs. The same deck mirrored at tt (a
-move from the negative to the positive rest, the input 4 units above AGND) gave
-+65.6 uV, three times the mirror image that the model assumes. With a shift of
-that size in both directions the model's idle channel noise at tt rose from 9.7
-to 14.2 dBrnC0.
+The input rides on AGND, so ``top`` less the input in the window is what the
+comparator sees at the trials. A move to the positive side lifts ``top`` by
+about 0.2 V before the switch restores it, the comparator's input pair steers
+its tail up with it, and the AGND-side device's gate charge kicks AGND, which
+the AGND buffer has not restored by the opening (*Design failures*, "The held
+top moved after a flip at R7"). That is why the two directions differ.
+
+On 2026-12-22 the flip run of ``signoff sim signoff/dromu.toml model --corner
+tt`` (circuits of commit 0b270ca, schematic blocks, extracted array) gave an
+opening delay of 0.599 us, ``flip_shift_negative`` -9.71 uV and
+``flip_shift_positive`` +54.2 uV, with the steady frames at -0.54 and +0.60 uV.
+It took 387 s of CPU time, the longest of the block runs. On the held bench
+(whole coder, same circuits, 2026-12-22) the same shifts were -5.3 and +44.5 uV
+at tt. With these parameters the model's idle channel noise at tt was
+8.92 dBrnC0.
 
 The pedestals are taken at AGND, where the decision levels of the low segments
 need them. The switch bench reads the input leg's opening at AGND +- 0.6 V as

@@ -38,7 +38,7 @@ overrides it. No deck sets chgtol, so every run keeps ngspice's 1e-14 C.
    * - coder, tone, idle
      - whole coder
      - reltol 3e-4, xtrtol 7
-     - no
+     - yes
      - trapezoidal
      - 1 ns edges, 50 Ohm
      - 0.2 ns in, 0.5 ns d_cosim, 1 ns out
@@ -68,14 +68,15 @@ overrides it. No deck sets chgtol, so every run keeps ngspice's 1e-14 C.
        block runs
      - reltol 3e-4, xtrtol 7; block runs as in model
      - no
-     - trapezoidal
+     - trapezoidal, every opening of both decks stepped (below)
      - 1 ns edges, 50 Ohm
      - as the coder
    * - held
      - calibration on the cal core, then two held decks on the whole coder
      - reltol 3e-4, xtrtol 7
      - calibration only
-     - trapezoidal for the calibration, Gear for the held decks
+     - trapezoidal for the calibration, Gear with every opening stepped for
+       the held decks
      - 1 ns edges, 50 Ohm
      - 0.2 ns in, and 0.3 ns in the second held deck
    * - model
@@ -84,7 +85,8 @@ overrides it. No deck sets chgtol, so every run keeps ngspice's 1e-14 C.
      - reltol 3e-4, xtrtol 7; toggle searches reltol 3e-5; pedestal runs
        reltol 1e-5, vntol 1e-10, abstol 1e-15
      - no
-     - trapezoidal; Gear in the flip run
+     - trapezoidal; Gear with every opening stepped in the flip run, at
+       reltol 1e-4 and vntol 1 nV
      - 1 ns edges, 50 Ohm; 5 ns edges in the toggle searches
      - none; selects from sources with 1 ns edges (flip) or 5 ns (pedestals)
    * - switch
@@ -160,14 +162,28 @@ The reasons for each setting:
   toggle searches run at reltol 3e-5, because the default tolerances move the
   comparator's threshold by up to 1 mV.
 - Device bypass skips a device whose terminal voltages moved less than the
-  tolerances since the last iteration. It is set only in the decks that search
-  for an offset or calibrate (cal, drift, and the held bench's calibration). In
-  the cal bench it kept the trim codes and moved the calibrated offset by at
-  most 0.012 mV (two seeds at each corner, two-frame search) in three quarters
-  of the time. Elsewhere it bends microvolt settling (below).
+  tolerances since the last iteration. It is set in the decks that search for
+  an offset or calibrate (cal, drift, and the held bench's calibration) and in
+  the long whole-coder decks that read codes (coder, tone, idle). In the cal
+  bench it kept the trim codes and moved the calibrated offset by at most
+  0.012 mV (two seeds at each corner, two-frame search) in three quarters of
+  the time. On the coder bench at tt (circuits of commit 7f1b374, 2026-12-22)
+  it kept every code and the figures (worst miss 0.0368 allowance, ready
+  0.7959 ms, 50.05 uA) in 455 CPU-s against 776 s without it. It is kept out
+  of every deck whose figure is a microvolt: on the held deck at slow_cold it
+  moved the two flip shifts from -5.38 and +19.9 uV to -9.15 and +25.3 uV
+  (released-filter comparator of 7f1b374, measured against the input).
 - The trapezoidal rule is ngspice's default and is kept in the long decks. The
   held decks and the model's flip run integrate by Gear, because the
   trapezoidal rule rings on the floating top plate after the opening (below).
+- Every opening of a deck whose figures are microvolts on the held sample, or
+  are combined with another deck's, is stepped: a source of breakpoints every
+  10 ns from 0.2 to 1.2 us after each R7 strobe (``opening_steps`` in
+  ``benches/decks.py``, 100 breakpoints an opening). The held bench, both decks
+  of the levels bench (the forced codes' R7 strobes and every vote and search
+  strobe of the offset deck) and the model's flip run use it, and each checks
+  that every opening fell inside its stepped window. The levels bench refuses
+  to combine its two decks unless they carry the same solver setting.
 - The harness's clock has 1 ns edges through 50 Ohm, as a microcontroller's
   clock has, and costs 0.80 of the Newton iterations of the 5 ns edges used
   before (below).
@@ -393,14 +409,43 @@ flips at R7:
 - Gear held the others at +1.0 to +1.6 uV, as the switch bench does, and the
   flip frame at +47.7 uV, for 1.6 times the time points.
 
-The 46 uV or so between Gear's flip frame and the others is the circuit's
-(*Design failures*, "The preamp was off balance at the opening after a flip at
-R7"). The held figures now come from the held bench, a short whole-coder deck
-integrated by Gear and averaged from 1 to 3 us after each opening (rows
-``held_top_zero``, ``held_flip_shift`` and ``held_scatter``). The long decks
-keep the trapezoidal rule, which costs less (see Run time). No run of the held
-bench is recorded yet, and the offset rows still carry the ringing, so the case
-stays open.
+Part of the 46 uV or so between Gear's flip frame and the others is the
+circuit's (*Design failures*, "The held top moved after a flip at R7").
+
+The held bench (whole coder, trim loaded, eight frames) was then run with each
+setting at slow_cold and, where noted, at the other corners (2026-12-22,
+circuits of commits d70ebec to 7f1b374, schematic blocks with the extracted
+array):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Setting
+     - Held top at zero input, and what else it showed
+   * - trapezoidal, openings not stepped
+     - +21 to +60 uV over the corners, as in the zero-input bench
+   * - Gear, openings not stepped
+     - -180 to +7 uV from frame to frame: Gear alone does not resolve the
+       opening either
+   * - trapezoidal, openings stepped
+     - +23 uV at slow_cold and +36 uV at tt: the ringing starts once the steps
+       grow again after the stepped window; erratic at fast_hot, where the
+       bridge-delay rerun moved a figure by 28.7 uV and two zero-input frames
+       coded the first step
+   * - Gear, openings stepped
+     - +2.0 to +3.2 uV at slow_cold, within the switch bench's 3 to 5 uV;
+       over the three corners +0.2 to +4.9 uV, and the bridge-delay rerun
+       moved no figure by more than 0.45 uV (``make held-scatter``, both
+       comparators)
+
+The held bench therefore integrates by Gear with every opening stepped, which
+cost about 560 CPU-s for its eight frames at slow_cold, and the model's flip
+run does the same. The long decks keep the trapezoidal rule, which costs less
+(see Run time), and the levels bench steps its openings but keeps the
+trapezoidal rule in both of its decks, so that the two carry the same setting.
+The offset rows of the cal and drift benches still carry the ringing, so the
+case stays open.
 
 Bridge delays move the held top
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
