@@ -30,9 +30,9 @@ vlevel level 0 pwl(
 + {(110.5+16*15)*tclk+1u} 0)
 bsig vin_s 0 v=v(agnd)+v(level)
 
-* Device bypass left the codes of the coder bench at tt unchanged in 0.58 of
-* the time, with 1 ns clock edges (doc/simulation.rst).
-.options bypass=1
+* No device bypass: in the coder bench at tt it coded a +75.8 unit input as
+* -8159 units, from a sign decision that moved the rest after the opening
+* (doc/simulation.rst, "Device bypass in the coder bench").
 
 .control
 set num_threads=1

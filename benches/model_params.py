@@ -407,7 +407,11 @@ EDGE_S = 1e-9                 # as the controller's bridges
 TRACK_ON_S = 0.2e-6
 HELD_START_S = 1e-6           # after the opening
 HELD_LENGTH_S = 2e-6
-FRAME_CLOCKS = 16
+# A frame here runs from F0 to F8 only: the selects come from sources, so the
+# trials after F8 add nothing, and 9 clocks a frame take 0.56 of the solver
+# work of 16.
+FRAME_CLOCKS = 9
+KICK_BEFORE_OPENING_S = 20e-9  # the series gate's own step at the opening is not a kick
 SIDES = {1: ("vref", 15), -1: ("vss", 1)}  # binary plates' leg, bias capacitor's tap
 FLIP_FRAMES = {                            # rest from F1, rest after R7
     "flip_negative": (1, -1),
@@ -478,13 +482,16 @@ def flip():
 
     # MEASUREMENTS
     # The kick is top's largest excursion from the input, toward the final
-    # rest, between R7 and the opening.
+    # rest, between R7 and 20 ns before the opening, where the series gate's
+    # fall steps top by tens of mV for a few ns before its compensation
+    # returns the charge (52 mV at fast_hot in a steady frame).
     control = [f"let half = {vdd / 2}", f"tran 10n {fall(len(FLIP_FRAMES) - 1, 8):.9g}", "let held = v(top) - v(vin)"]
     for frame, (name, (_, after)) in enumerate(FLIP_FRAMES.items()):
         control += [
             f"meas tran strobe_{name} when v(clk)=$&half rise={FRAME_CLOCKS * frame + 8}",
             f"meas tran opened_{name} when v(xsample.series_off)=$&half rise=1 td=$&strobe_{name}",
-            f"meas tran kick_{name} {'min' if after < 0 else 'max'} held from=$&strobe_{name} to=$&opened_{name}",
+            f"let before_{name} = opened_{name} - {KICK_BEFORE_OPENING_S!r}",
+            f"meas tran kick_{name} {'min' if after < 0 else 'max'} held from=$&strobe_{name} to=$&before_{name}",
             f"let start_{name} = opened_{name} + {HELD_START_S!r}",
             f"let end_{name} = start_{name} + {HELD_LENGTH_S!r}",
             f"meas tran held_{name} avg held from=$&start_{name} to=$&end_{name}",

@@ -13,9 +13,9 @@ xdut vin vref agnd clk rst_n ovr_en oc7 oc6 oc5 oc4 oc3 oc2 oc1 oc0 trim_ld ti8 
 .param tcross={(109.5+16*4)*tclk+20n}
 bsig vin_s 0 v=v(agnd)+{amp}*sin(2*pi*{fsig}*(time-{tcross}))
 
-* Device bypass left the codes of the coder bench at tt unchanged in 0.58 of
-* the time, with 1 ns clock edges (doc/simulation.rst).
-.options bypass=1
+* No device bypass: in the coder bench at tt it coded a +75.8 unit input as
+* -8159 units, from a sign decision that moved the rest after the opening
+* (doc/simulation.rst, "Device bypass in the coder bench").
 
 .control
 set num_threads=1

@@ -38,7 +38,7 @@ overrides it. No deck sets chgtol, so every run keeps ngspice's 1e-14 C.
    * - coder, tone, idle
      - whole coder
      - reltol 3e-4, xtrtol 7
-     - yes
+     - no
      - trapezoidal
      - 1 ns edges, 50 Ohm
      - 0.2 ns in, 0.5 ns d_cosim, 1 ns out
@@ -162,17 +162,15 @@ The reasons for each setting:
   toggle searches run at reltol 3e-5, because the default tolerances move the
   comparator's threshold by up to 1 mV.
 - Device bypass skips a device whose terminal voltages moved less than the
-  tolerances since the last iteration. It is set in the decks that search for
-  an offset or calibrate (cal, drift, and the held bench's calibration) and in
-  the long whole-coder decks that read codes (coder, tone, idle). In the cal
-  bench it kept the trim codes and moved the calibrated offset by at most
-  0.012 mV (two seeds at each corner, two-frame search) in three quarters of
-  the time. On the coder bench at tt (circuits of commit 7f1b374, 2026-12-22)
-  it kept every code and the figures (worst miss 0.0368 allowance, ready
-  0.7959 ms, 50.05 uA) in 455 CPU-s against 776 s without it. It is kept out
-  of every deck whose figure is a microvolt: on the held deck at slow_cold it
-  moved the two flip shifts from -5.38 and +19.9 uV to -9.15 and +25.3 uV
-  (released-filter comparator of 7f1b374, measured against the input).
+  tolerances since the last iteration. It is set only in the decks that search
+  for an offset or calibrate (cal, drift, and the held bench's calibration). In
+  the cal bench it kept the trim codes and moved the calibrated offset by at
+  most 0.012 mV (two seeds at each corner, two-frame search) in three quarters
+  of the time. It is kept out of every deck whose figure is a code or a
+  microvolt: it changed a code of the coder bench twice (below), and on the
+  held deck at slow_cold it moved the two flip shifts from -5.38 and +19.9 uV
+  to -9.15 and +25.3 uV (released-filter comparator of 7f1b374, measured
+  against the input).
 - The trapezoidal rule is ngspice's default and is kept in the long decks. The
   held decks and the model's flip run integrate by Gear, because the
   trapezoidal rule rings on the floating top plate after the opening (below).
@@ -446,6 +444,22 @@ run does the same. The long decks keep the trapezoidal rule, which costs less
 trapezoidal rule in both of its decks, so that the two carry the same setting.
 The offset rows of the cal and drift benches still carry the ringing, so the
 case stays open.
+
+Device bypass in the coder bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bypass changed one of the coder bench's 16 codes at tt on 2026-12-21 and was
+taken out. On the coder deck of commit d70ebec at tt it took 0.64 of the time
+with the same time points (table under Run time), and on the coder bench of
+commit 7f1b374 (released-filter comparator) at tt it kept every code in 455
+CPU-s against 776 s, so the coder, tone and zero-input benches took it again.
+In the ``.ci/run`` of commit 6066a4d (fixed filter again, 2026-12-22) the
+coder bench at tt then coded frame 2, +75.8 units, as 0x00, -8159 units: the
+switch opened with ``top`` 5.57 mV above AGND as it should, and ``top`` then
+sat 591 mV below AGND, the rest having moved to the negative side after the
+opening. slow_cold and fast_hot coded every frame within 0.037 allowance.
+Whether a code is right under bypass depends on the circuit around the latch,
+so bypass is out of every deck that reads a code.
 
 Bridge delays move the held top
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
