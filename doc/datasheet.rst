@@ -160,11 +160,11 @@ bench's 100 kOhm and 50 pF on AGND included):
    * - corner
      - current
    * - tt
-     - 50.05 uA (limit 150 uA)
+     - 50.07 uA (limit 150 uA)
    * - slow_cold
      - 37.2 uA
    * - fast_hot
-     - 75.9 uA
+     - 75.8 uA
 
 The string and the trim unit draw about 4 uA from ``vref``. The controller's own
 logic power is not in these figures, since it runs through d_cosim.
@@ -184,14 +184,18 @@ logic in Icarus, or from the routed controller. A row that is not met stays in
 shown under tt; the flow times the controller at the kit's own slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners (``doc/flow.rst``).
 
-The figures come from ``.ci/run`` on a fresh clone of commit 6e94d9e on
-2026-12-22 (02:21 to 03:43 UTC, alone on 8 cores, with an empty HOME), which
+The figures come from ``.ci/run`` on a fresh clone of commit a0bf1cc on
+2026-12-22 (22:46 to 23:28 UTC, alone on 8 cores, with an empty HOME), which
 ended SIGNOFF PASS for ``signoff/cap_array.toml`` and SIGNOFF OPEN for
-``signoff/dromu.toml``: every row was measured, and the two rows it missed, on
-the sampling switch's device voltages, are recorded as out of reach with their
-attempts (``doc/attempts/``) and stand in ``signoff/pending``. The commits after
-6e94d9e change only the documents and one comment in
-``spice/comparator.spice``.
+``signoff/dromu.toml``: every row was measured, and the three rows it missed
+stand in ``signoff/pending``. Two are on the sampling switch's device voltages
+and are recorded as out of reach with their attempts (``doc/attempts/``). The
+third, ``held_flip_shift``, is the shift of the held sample after a tracking
+decision that flips to the positive side at R7, 35 to 52 uV against 10 uV
+(*Design failures*, "The held top moved after a flip at R7"). The commits after
+a0bf1cc change only the documents, the reasons in ``signoff/pending``, a
+comment in ``model/dromu_model.sv`` and one line of ``tools/datasheet_rows.py`` (the held bench's rows are labelled as on
+the extracted array).
 
 .. include:: rows.rst
 
@@ -207,17 +211,25 @@ Model
 The real-number model (``doc/model.rst``) runs the controller itself around the
 analog part's equations, with capacitors from the extracted array and taps,
 comparator offset, trim step, half-LSB shift and pedestal from block runs at the
-corner (``doc/model_parameters.rst``). Its comparator noise (41 to 57 uV rms
-over the corners) comes from ``.noise`` and is an estimate. It agrees with the
-transistors within 0.046 step above segment 3 and 0.038 mV below. On an 810 Hz
-tone of 2000 frames a level it gives the gain tracking and the SNDR that are
-too long to run on transistors:
+corner (``doc/model_parameters.rst``), and the opening delay and the held shift
+after a rest move at R7 in each direction from a block run whose selects step
+there. Its comparator noise (13.4 to 19.9 uV rms over the corners) comes from
+``.noise`` and is an estimate. It agrees with the transistors within 0.044 step
+above segment 3 and 0.051 mV below. On an 810 Hz tone of 2000 frames a level it
+gives the gain tracking, the SNDR and the C-message-weighted S/D that are too
+long to run on transistors:
 
 .. image:: gain_tracking.png
 
 .. image:: sndr.png
 
+.. image:: sd_cmessage.png
+
 The SNDR falls short of the ideal coder's on the same samples by at most
-0.80 dB between +3 and -30 dBm0 (fast_hot; 0.61 dB at tt), within the stretch
-goal of 1 dB. The plots are drawn by ``doc/plots.py`` from the levels run at fast_hot
+0.49 dB between +3 and -30 dBm0 (slow_cold; 0.47 dB at tt), within the stretch
+goal of 1 dB, and the C-message S/D by at most 0.34 dB (fast_hot). The idle
+channel noise after the coder's own calibration, input at AGND, is 8.9
+dBrnC0 at tt, 5.7 at slow_cold and 11.1 at fast_hot (limit 12), with the held
+shifts after a flip at R7 from the model's block runs (+54 uV to the positive
+side at tt, +66 uV at fast_hot). The plots are drawn by ``doc/plots.py`` from the levels run at fast_hot
 and the model run at tt of the CI run above.

@@ -281,13 +281,16 @@ array was extracted.
        fast_hot, so it was taken out again. Widening the rest legs of the
        upper plates settled ``top`` against the input (kept). Measured against
        AGND, which the comparator sees at the trials, a flip to the positive
-       side still shifts the held top by +35 to +52 uV: the AGND-side input
-       device's gate charge kicks AGND when ``top`` jumps, and the AGND loop
-       has not restored it by the opening. A doubled series switch failed the
+       side still shifts the held top by +35 to +52 uV: the rest move kicks
+       AGND when ``top`` jumps (likely through the gate charge of the
+       comparator's AGND-side input device, not yet isolated), and the AGND
+       loop has not restored it by the opening. A doubled series switch failed the
        pedestal row, and faster AGND loops only moved the residue. The model
        takes the shift in each direction from a block run at each corner.
-     - Project row ``held_flip_shift`` (held bench, every corner), missed and
-       in ``signoff/pending``; ``make idle-seeds`` at the three corners.
+     - Project row ``held_flip_shift`` (held bench, every corner), missed at
+       35 to 52 uV and in ``signoff/pending``; ``make idle-seeds`` at the
+       three corners coded zero in all 144 frames (commit a0bf1cc,
+       2026-12-23).
    * - 29
      - After the opening the trapezoidal rule rang on the floating ``top``
        (-20 to -100 uV on 0.2 to 0.5 us steps), and the steady held top sat
@@ -318,7 +321,9 @@ array was extracted.
        206 for commit d70ebec. The harness's clock has 1 ns edges, which cost
        0.80 of the iterations of 5 ns ones on the coder deck.
      - The work table that every ``.ci/run`` prints, and the CI's CPU time in
-       reference units (*Simulation*, "Work and CPU time by bench").
+       reference units (*Simulation*, "Work and CPU time by bench"). The CI
+       of commit a0bf1cc cost 269 units (41 min 40 s, 274 CPU-minutes, alone
+       on 8 cores); row ``ci_time`` stays open in ``signoff/pending``.
    * - 31
      - A flip row on the cal core cannot see the kick, because the cal core
        ties every bottom plate to vss and a flip at R7 moves no plate. It would
@@ -339,7 +344,8 @@ array was extracted.
      - One integration setting for every opening of every deck whose figures
        are combined, the calibration votes included.
      - The levels bench, which refuses decks of mixed settings;
-       ``make levels-seeds`` at tt and slow_cold.
+       ``make levels-seeds`` at tt and slow_cold, not yet run on this design
+       (pending row ``levels_seeds``).
    * - 33
      - The held-top rows read one instant, and a change of the bridges' delay
        alone moved ``top`` by up to 11 uV there (coder deck at tt, commit
@@ -350,7 +356,8 @@ array was extracted.
      - The microvolt rows run on one short whole-coder deck with the setting
        that resolves the opening (Gear, every opening stepped). The long decks
        keep the trapezoidal rule. ``make held-scatter`` moved no held figure by
-       more than 0.45 uV (2026-12-22, with either comparator).
+       more than 0.33 uV against AGND (2026-12-22, circuits of commit
+       0b270ca).
      - The held bench, averaged over a window and over two frames of each
        kind, and rerun with the bridge delays at 0.3 ns instead of 0.2 ns;
        row ``held_scatter``, at most 2 uV.

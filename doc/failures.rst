@@ -285,11 +285,12 @@ blocks and the extracted array:
    input rides on AGND, so it could not see AGND move. Against AGND, the fixed
    filter with the wider legs held +35.1, +44.5 and +52.0 uV after a flip to
    the positive side (slow_cold, tt, fast_hot) and -4.7, -5.3 and -9.6 uV to
-   the negative side. A move to the positive side lifts ``top``, the
-   comparator's input pair steers its tail up with it, and the gate charge of
-   the AGND-side device leaves AGND: -0.45 mV on its 50 pF, then +0.2 mV as
-   the charge returns with ``top``, and +22 to +25 uV still there at the
-   opening, which the held sample keeps. Doubling the AGND amplifier's
+   the negative side. A move to the positive side lifts ``top`` and kicks
+   AGND: -0.45 mV on its 50 pF, then +0.2 mV as ``top`` returns, and +22 to
+   +25 uV still there at the opening, which the held sample keeps. The likely
+   path is the gate charge of the comparator's AGND-side input device, which
+   turns off as the pair's tail follows the lifted ``top``; no run has
+   isolated it yet. Doubling the AGND amplifier's
    currents (tail 2 uA, sink 24 uA; phase margin 65.4 deg at fast_hot) gave
    shifts of 2.1, 3.1 and 4.1 uV, but only because AGND's overshoot now
    crosses the opening at -21 to -40 uV and cancels ``top``'s own +26 to
@@ -297,7 +298,7 @@ blocks and the extracted array:
    Four times the currents gave -78 uV at slow_cold. Not kept.
 
 The held bench now weighs ``top`` - AGND after the opening against
-``vin`` - AGND at the opening. The kick has to go at its source, the
-AGND-side input device's gate charge when ``top`` jumps, or ``top`` and AGND
+``vin`` - AGND at the opening. The kick has to be isolated and removed at its
+source, or ``top`` and AGND
 both have to settle before the opening without a later one. Row
 ``held_flip_shift`` stays in ``signoff/pending`` with these figures.

@@ -50,9 +50,10 @@ sample carries the pedestal of its sign. ``f`` is ``flip_shift_negative`` when
 the binary plates moved from ``vref`` to ``vss`` at the last strobe (the
 decision at R7 differs from the one at R6), ``flip_shift_positive`` for a move
 from ``vss`` to ``vref``, and 0 otherwise. The two are measured apart, since a
-move to the positive side lifts ``top`` and turns off the comparator's AGND-side
-input device, which kicks AGND, while a move to the negative side does not. A zero crossing between R7 and the opening is held with the new sign
-and coded as zero of the old one by the check at R8.
+move to the positive side lifts ``top`` and kicks AGND, and a move to the
+negative side far less (*Design failures*, "The held top moved after a flip at
+R7"). A zero crossing between R7 and the opening is held with the new sign and
+coded as zero of the old one by the check at R8.
 
 and while it stays open
 

@@ -71,7 +71,8 @@ Extraction
        the input 4 units below AGND and riding on it, Gear integration at
        reltol 1e-4 and vntol 1 nV, each opening stepped as in the whole-coder
        decks. Two frames move the rest 30 ns after R7, one to each side, and
-       two rest on the side that a move reaches from F1 on
+       two rest on the side that a move reaches from F1 on. Each frame runs
+       from F0 to F8 only, since no trial follows
      - ``top`` less the input, averaged from 1 to 3 us after the opening, in
        each flip frame less its steady frame
 
@@ -94,16 +95,25 @@ within 10 ns of each other, and each window ends before F7.
 
 The input rides on AGND, so ``top`` less the input in the window is what the
 comparator sees at the trials. A move to the positive side lifts ``top`` by
-about 0.2 V before the switch restores it, the comparator's input pair steers
-its tail up with it, and the AGND-side device's gate charge kicks AGND, which
-the AGND buffer has not restored by the opening (*Design failures*, "The held
+about 0.2 V before the switch restores it and kicks AGND, which the AGND
+buffer has not restored by the opening (likely through the gate charge of the
+comparator's AGND-side input device as the pair's tail follows ``top``; not yet
+isolated) (*Design failures*, "The held
 top moved after a flip at R7"). That is why the two directions differ.
 
 On 2026-12-22 the flip run of ``signoff sim signoff/dromu.toml model --corner
 tt`` (circuits of commit 0b270ca, schematic blocks, extracted array) gave an
 opening delay of 0.599 us, ``flip_shift_negative`` -9.71 uV and
 ``flip_shift_positive`` +54.2 uV, with the steady frames at -0.54 and +0.60 uV.
-It took 387 s of CPU time, the longest of the block runs. On the held bench
+It took 387 s of CPU time, the longest of the block runs. Its frames then
+stopped at F8 instead of running all 16 clocks, which gave -9.71 and +54.19 uV
+at tt in 0.66 of the Newton iterations (``signoff sim`` of the model bench at
+tt and fast_hot on the circuits of commit a0bf1cc; -15.34 and +65.77 uV at
+fast_hot, with an opening delay of 0.522 us). Its kick window ends 20 ns before
+the opening, because the series gate's fall steps ``top`` by tens of mV for a
+few ns before the compensation returns the charge (52 mV at fast_hot in a
+steady frame, in the ``.ci/run`` of commit 6066a4d, where the window still
+reached the opening and the check stopped the run). On the held bench
 (whole coder, same circuits, 2026-12-22) the same shifts were -5.3 and +44.5 uV
 at tt. With these parameters the model's idle channel noise at tt was
 8.92 dBrnC0.

@@ -434,8 +434,8 @@ array):
    * - Gear, openings stepped
      - +2.0 to +3.2 uV at slow_cold, within the switch bench's 3 to 5 uV;
        over the three corners +0.2 to +4.9 uV, and the bridge-delay rerun
-       moved no figure by more than 0.45 uV (``make held-scatter``, both
-       comparators)
+       moved no figure by more than 0.33 uV against AGND (``make
+       held-scatter`` on the circuits of commit 0b270ca)
 
 The held bench therefore integrates by Gear with every opening stepped, which
 cost about 560 CPU-s for its eight frames at slow_cold, and the model's flip
@@ -561,8 +561,13 @@ after the two clock edges.
    * - reltol 1e-3
      - half the points, and a different decision somewhere (70 mV on ``top``)
 
-The harness's clock now has 1 ns edges. The same CI also depends on the
-machine. The ``.ci/run`` of commit d70ebec took 30 min 51 s and 212
+The harness's clock now has 1 ns edges, the coder deck lost its four trailing
+zero-input frames (which the held bench's zero-input frames replace), and the
+model's flip run stops each frame at F8. The ``.ci/run`` of commit a0bf1cc
+(2026-12-22) still cost 269 reference units, more than the 206 or so of
+d70ebec, because the held bench, the flip run and the stepped openings of the
+levels bench add more than these save (next section). The same CI also
+depends on the machine. The ``.ci/run`` of commit d70ebec took 30 min 51 s and 212
 CPU-minutes alone on one 8-core machine on 2026-12-22, and that of commit
 84f0324 94 min 54 s and 670 CPU-minutes alone on another of the same kind the
 same day (08:19 to 09:53 UTC). The work is therefore counted by bench and the
@@ -596,3 +601,88 @@ median of three timings of the project's reference deck (the switch bench of
 commit d70ebec at tt, as signoff wrote it, which never changes with the
 project), both taken by hand on the same machine with nothing else running. CI does not take the reference timing
 itself.
+
+On 2026-12-22 the reference deck took 61.6, 61.1 and 50.0 CPU-s alone on the
+machine that then ran the ``.ci/run`` of commit a0bf1cc alone (22:46 to 23:28
+UTC, fresh clone, empty HOME): 41 min 40 s of wall time and 16458 CPU-s
+(``/usr/bin/time -v``), that is 269 units against the budget of 120. Its work
+table:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 15 15 20
+
+   * - bench
+     - runs
+     - accepted points
+     - rejected points
+     - Newton iterations
+   * - cal (eight seeds at each corner)
+     - 24
+     - 600,820
+     - 198,275
+     - 4,098,114
+   * - levels
+     - 39
+     - 625,753
+     - 101,518
+     - 2,613,506
+   * - model
+     - 33
+     - 340,064
+     - 38,314
+     - 1,129,456
+   * - model under the planted fault rstring_top_on_vdd
+     - 33
+     - 340,262
+     - 38,320
+     - 1,131,850
+   * - coder
+     - 3
+     - 164,282
+     - 51,329
+     - 1,067,421
+   * - drift
+     - 12
+     - 148,338
+     - 46,433
+     - 1,027,822
+   * - held
+     - 6
+     - 160,733
+     - 52,163
+     - 995,609
+   * - switch
+     - 3
+     - 155,297
+     - 34,590
+     - 649,891
+   * - tone
+     - 1
+     - 35,442
+     - 11,150
+     - 244,662
+   * - reset and power_up
+     - 2
+     - 50,034
+     - 16,104
+     - 346,736
+   * - agnd_loop (with its fault), startup, bias_loop
+     - 12
+     - 38,714
+     - 94
+     - 80,580
+   * - total
+     - 168
+     - 2,659,739
+     - 588,290
+     - 13,385,647
+
+By the elapsed times that the runs report (eight runs shared the cores), the
+levels bench took 38 % of the simulation, the coder 15 %, the model 14 % and
+6 % more under its fault, cal 12 %, held 4 %, and drift and tone 4 % each. In
+each levels run the forced deck took about 1100 s and the repeated flip run
+500 to 650 s of elapsed time. The CI of commit 6066a4d, with bypass in the
+coder and tone decks and the flip run's frames at 16 clocks, cost 288 units
+(17617 CPU-s, 48 min 57 s) on the same machine.
+

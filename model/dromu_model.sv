@@ -170,9 +170,9 @@ module dromu_model (
     return p.pedestal;
   endfunction
 
-  // Each direction of a rest move at R7 has its own shift: the binary plates'
-  // legs to vref and to vss settle through different devices, so the two are
-  // not mirror images, and the block run measures each.
+  // Each direction of a rest move at R7 has its own shift: a move to the
+  // positive side lifts top and kicks AGND, a move to the negative side far
+  // less, so the two are not mirror images, and the block run measures each.
   function automatic real rest_flip();
     if (strobe_side == 0 || rest_side() == strobe_side) return 0.0;
     return rest_side() < 0 ? p.flip_shift_negative : p.flip_shift_positive;

@@ -10,7 +10,7 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 MODEL_BENCHES = {"model"}
 LOGIC_BENCHES = {"rtl_bench", "reset_x"}
 FLOW_BENCHES = {"flow"}
-ARRAY_BENCHES = {"cal", "drift", "levels", "coder", "tone", "power_up", "reset"}
+ARRAY_BENCHES = {"cal", "drift", "levels", "coder", "tone", "power_up", "reset", "held"}
 
 
 class RowsError(ValueError):

@@ -84,41 +84,43 @@ Icarus with parameters from block runs at the same corner, the logic rows from
 Icarus, and the flow rows from the routed controller. Unless a row says
 otherwise, a figure is the worst over the typical, slow_cold (ss, 1.62 V, -40 C)
 and fast_hot (ff, 1.98 V, 125 C) corners, from `.ci/run` on a fresh clone of
-commit 6e94d9e with an empty HOME, alone on 8 cores (2026-12-22, 02:21 to 03:43
+commit a0bf1cc with an empty HOME, alone on 8 cores (2026-12-22, 22:46 to 23:28
 UTC). It exited 0: `signoff run signoff/cap_array.toml` ended SIGNOFF PASS, and
-`signoff run signoff/dromu.toml` SIGNOFF OPEN, with every row measured and the
-two rows that it missed, on the sampling switch's device voltages, recorded as
-out of reach and in `signoff/pending`. No CI has run on the commits after
-6e94d9e, which change only the documents and one comment in
-`spice/comparator.spice`. The datasheet (`doc/datasheet.rst`)
-gives every row at each corner with its margin.
+`signoff run signoff/dromu.toml` SIGNOFF OPEN, with every row measured, 39 of
+42 met, all three planted faults caught, and the three missed rows in
+`signoff/pending`. The commits after a0bf1cc change only the documents, the
+reasons in `signoff/pending`, a comment in `model/dromu_model.sv` and one line
+of `tools/datasheet_rows.py`, which
+now counts the held bench among those on the extracted array (its tests passed
+here; no CI has run on it). The datasheet (`doc/datasheet.rst`) gives every row at each corner with its margin.
 
 | row | limit | figure | where it comes from |
 |---|---|---|---|
-| offset after calibration | +-0.5 mV | +0.006 to +0.130 mV | cal bench, 8 mismatch seeds at each corner, extracted array; the sign carries the simulated held shift (below) |
+| offset after calibration | +-0.5 mV | -0.018 to +0.066 mV | cal bench, 8 mismatch seeds at each corner, extracted array |
 | offset after calibration, stretch | +-0.25 mV | met, as above | same runs |
-| offset before trim | printed | -2.08 to +3.94 mV | same runs, trim 256 loaded with the half-LSB cell in |
-| offset with the 25 C trim held at -40 and 125 C | +-2 mV | +0.016 to +0.080 mV | drift bench, nominal devices, worst at slow_cold and -40 C |
-| the same on the eight seeds at tt | +-2 mV | -0.144 to +0.272 mV, all 16 runs tracked | `make drift-seeds` (as `signoff sim`, -j 8; schematic blocks, extracted array) of 2026-12-22 on commit afe1f25, 01:03 to 01:24 UTC, beside a coder run |
-| decision levels, segments 4 to 7 | 0.5 step | 0.036 step | levels bench, extracted array, slow_cold |
-| decision levels, segments 0 to 3 | 0.8 mV | 0.061 mV | levels bench, extracted array, slow_cold |
-| full-scale gain | +-0.2 dB | -0.071 dB | levels bench, extracted array, fast_hot |
-| the levels on the eight seeds at tt | 0.5 step, 0.8 mV, +-0.2 dB | 0.053 step, 0.074 mV, -0.067 dB | the levels bench on the eight seeds at tt, as `make levels-seeds` but with -j 5 (`signoff sim signoff/dromu.toml levels --corner tt --samples 8 -j 5`; schematic blocks, extracted array) of 2026-12-22, 06:24 to 07:56 UTC, beside other runs, on the circuits of commit 4e27695 |
-| each polarity's first level from zero input, eight seeds at tt | 0.6 to 1.4 units | 0.626 to 1.185 positive, 0.781 to 1.345 negative, seed 8 the closest | same sweep |
-| first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.977 to 0.990 units | levels bench |
-| each polarity's first level from zero input | 0.6 to 1.4 units | 0.65 to 1.07 positive, 0.91 to 1.30 negative (both worst at slow_cold) | levels bench |
-| zero input coded zero, six frames on each of the eight seeds at tt | 0 frames | 0 of 30 on seeds 1, 3, 4, 5 and 6; held top 34.9 to 37.7 uV above the input. Seed 2's run ended after its operating point with no record (cause not found), and seeds 7 and 8 were stopped to free the machine for CI | the zero-input bench as `make idle-seeds` but with -j 3 (`signoff sim benches/idle_seeds.toml idle --corner tt --samples 8 -j 3`; schematic blocks, extracted array) of 2026-12-22, 06:24 to 07:43 UTC, beside other runs, on the circuits of commit 4e27695. On commit afe1f25, with the older comparator, all eight seeds coded zero (0 of 48) |
-| tone at -10 dBm0, worst distance outside the code's interval | 1 allowance | 0.333 | tone bench, tt, whole coder |
+| offset before trim | printed | -2.08 to +3.87 mV | same runs, trim 256 loaded with the half-LSB cell in |
+| offset with the 25 C trim held at -40 and 125 C | +-2 mV | +0.016 to +0.048 mV | drift bench, nominal devices |
+| the same on the eight seeds at tt | +-2 mV | -0.144 to +0.272 mV, all 16 runs tracked | `make drift-seeds` of 2026-12-22 on commit afe1f25, whose comparator differs from this one in its filter capacitors; not rerun since |
+| decision levels, segments 4 to 7 | 0.5 step | 0.031 step | levels bench, extracted array, fast_hot |
+| decision levels, segments 0 to 3 | 0.8 mV | 0.038 mV | levels bench, extracted array, fast_hot |
+| full-scale gain | +-0.2 dB | -0.072 dB | levels bench, extracted array, fast_hot |
+| first level, code (0,1), from the sign boundary | 0.5 to 1.5 units | 0.960 to 0.988 units | levels bench |
+| each polarity's first level from zero input | 0.6 to 1.4 units | 0.78 to 1.07 positive (0.78 at fast_hot), 0.89 to 1.15 negative | levels bench |
+| zero input coded zero, two frames after the trim is loaded | 0 frames | 0 at every corner | held bench |
+| zero input coded zero, six frames after calibration on each of the eight seeds at each corner | 0 frames | 0 of 144 | `make idle-seeds` on commit a0bf1cc (below) |
+| held top at zero input, against AGND | 10 uV | 0.19 uV (tt), 2.38 (slow_cold), 4.92 (fast_hot) | held bench, Gear with stepped openings |
+| held shift after a tracking decision that flips at R7 | 10 uV | 44.5 uV (tt), 35.1 (slow_cold), 52.0 (fast_hot), missed | held bench; to the positive side, the negative side within 10 uV (below) |
+| a -10 dBm0 tone crossing zero 20 ns after R7 | 1 allowance | 0.60 (slow_cold) | held bench, rising and falling |
+| tone at -10 dBm0, crossing 20 ns after R7 | 1 allowance | 0.486 | tone bench, tt, whole coder |
 | DC inputs in every segment and 1.7 % below the top of segments 4 to 7 | 1 allowance | 0.037 at every corner | coder bench, whole coder |
-| zero input after the DC frames, four frames | 0 frames | 0 at every corner | coder bench |
 | ready after reset | 1 ms | 0.80 ms | coder bench |
-| supply current while converting | 150 uA at tt | 50.05 uA at tt; 37.2 at slow_cold, 75.9 at fast_hot | coder bench |
+| supply current while converting | 150 uA at tt | 50.07 uA at tt; 37.2 at slow_cold, 75.8 at fast_hot | coder bench |
 | AGND loop phase margin | 60 deg | 62.0 deg | agnd_loop bench, fed from the bias block, 50 pF alone at fast_hot |
 | AGND loop gain margin | 10 dB | 29.0 dB | agnd_loop bench |
 | bias trim loop phase margin | 60 deg | 76.2 deg | bias_loop bench, fast_hot |
 | bias trim loop gain margin | 10 dB | 15.6 dB | bias_loop bench, fast_hot |
-| bias and AGND settled after a 20 us ramp | 200 us | 25.1 us | startup bench, slow_cold |
-| calibration after a supply ramp, latch tilted set | +-0.5 mV | -0.002 mV | power_up bench, slow_cold |
+| bias and AGND settled after a 20 us ramp | 200 us | 25.2 us | startup bench, slow_cold |
+| calibration after a supply ramp, latch tilted set | +-0.5 mV | +0.054 mV | power_up bench, slow_cold |
 | calibration after a reset in a frame's hold | +-0.5 mV | +0.042 mV | reset bench, tt |
 | sampling path resistance at slow_cold | 5 kOhm | 0.91 kOhm (AGND leg 1.20) | switch bench |
 | hold droop at fast_hot | 0.1 mV | 0.013 mV | switch bench |
@@ -127,73 +129,98 @@ gives every row at each corner with its margin.
 | worst terminal voltage in the sampling switch at fast_hot | 1.98 V | 2.172 V, missed | switch bench; edge spikes of 20 to 50 ps |
 | worst gate to bulk of an off device at fast_hot | 1.98 V | 1.9805 V, missed | switch bench |
 | parasitic of `top` in the drawn array | 120 fF | 38.3 fF | `signoff/cap_array.toml`, every corner |
-| gain tracking, 810 Hz from +3 to -40 dBm0 | 0.1 dB | 0.036 dB (tt) | model bench, 2000 frames a level |
-| SNDR shortfall against an ideal mu-law coder, +3 to -30 dBm0, stretch | 1 dB | 0.61 dB at tt, 0.58 at slow_cold, 0.80 at fast_hot, met | model bench |
-| model against transistors, segments 4 to 7 | 0.5 step | 0.046 step (fast_hot) | levels bench, model against the extracted array |
-| model against transistors, segments 0 to 3 | 0.3 mV | 0.038 mV (fast_hot) | levels bench |
+| gain tracking, 810 Hz from +3 to -40 dBm0 | 0.1 dB | 0.036 dB | model bench, 2000 frames a level |
+| SNDR shortfall against an ideal mu-law coder, +3 to -30 dBm0, stretch | 1 dB | 0.47 dB at tt, 0.49 at slow_cold, 0.45 at fast_hot, met | model bench |
+| C-message idle channel noise after calibration, input at AGND | 12 dBrnC0 | 8.92 (tt), 5.71 (slow_cold), 11.06 (fast_hot) | model bench |
+| model against transistors, segments 4 to 7 | 0.5 step | 0.044 step (tt) | levels bench, model against the extracted array |
+| model against transistors, segments 0 to 3 | 0.3 mV | 0.051 mV (fast_hot) | levels bench |
 | controller's testbench around the model, codes outside their allowance | 0 | 0 of 1866 | rtl_bench, model with `model/nominal.params` in Icarus |
 | controller outputs unknown after reset | 0 | 0 | reset_x, the same |
 | the controller through the stock flow | 0 violations, slack at least 0 | 0 violations; setup 5.96 ns slow, 8.62 ns fast; hold 0.54 ns slow, 0.13 ns fast | flow bench, routed layout (`doc/flow.rst`) |
 
 The model takes its capacitors from the extracted array, its taps, offset, trim
-step, half-LSB shift and pedestal from block runs of the schematics, and its
-comparator noise (41 to 57 uV rms) from `.noise`, which is an estimate
-(`doc/model_parameters.rst`). The SNDR shortfall is a stretch row and is printed
-only. With the finer trim and the held votes it is now within its 1 dB at every
-corner, where the 6-bit trim left it 1.7 to 2.2 dB short.
+step, half-LSB shift, pedestals, opening delay and held shifts after a flip at
+R7 from block runs of the schematics, and its comparator noise (13.4 to 19.9 uV
+rms) from `.noise`, which is an estimate (`doc/model_parameters.rst`).
 
-The array is 151.8 x 170.2 um (25,836 um2) with its dummy ring and buses
-(`doc/cap_array.png`), and the routed controller 97.4 x 97.4 um
-(`doc/dromu_ctrl.png`). The array's worst binary ratio error on the extraction is 0.03 %.
-The calibration votes on held samples, so the trim centres the decision that
-sets the idle code. In the whole-coder and cal-core benches the held sample sits
-about 36 uV above the tracked input at every opening. That is the solver's: it
-crosses the whole opening (the delay's output, the open latch, the series gate
-and the pedestal compensation) in one time point 15 to 90 ns long, and the same
-deck with 2000 forced time points 0.1 ns apart around one opening holds the top
-at +1.4 uV (scratch decks of the whole coder at tt, schematic blocks with the
-extracted array, 2026-12-22), within the switch bench's 3 to 5 uV (`doc/failures.rst`; pending row
-opening_step, since forcing those points at every opening would cost far more
-time than CI has). The sign is the tracking decision, so the offset after
-calibration carries this simulated shift, which is why it sits at +0.006 to
-+0.130 mV rather than about zero; the circuit's should sit about 35 uV lower.
-With `make idle-seeds` (as `signoff sim`, -j 8, schematic blocks with the
-extracted array, commit afe1f25, 2026-12-22,
-00:38 to 01:03 UTC, beside a coder run), zero input coded zero in all six frames
-of each of the eight seeds at tt, with the held top 34.9 to 39.0 uV above the
-input.
+### The held sample
 
-Four solver traps were found and mended in the circuit (`doc/failures.rst`).
-The sampling switch's open latch set up to 0.25 us before its set input in every
-frame, in every bench, because the solver stepped across the slow crossing in
-the opening delay. It is now held clear from each rising clock edge until the
-delay has run. Its nodes, and those of the comparator's output latch, carry
-14 fF each, which kept seed 7 at 125 C tracking in the drift bench. The
-comparator's output latch pulled both outputs low for a few ns near balance,
-which moved the array's rest level in the coder's zero-input frames; each side
-of it is now gated by the other. Last, in the CI of commit 7655338 the coder
-bench at tt stopped at its first zero-input frame: the StrongARM, resolved and
-held with the clock high, was found in its other state 0.42 us after R7 between
-two time points, the rest level followed, and `top` was still 24 mV off at the
-opening. Each StrongARM output now carries 14 fF too, and the coder bench at tt
-coded all 20 frames (worst miss 0.037 allowance, zero input coded zero in all
-four idle frames; `signoff sim` on commit afe1f25, 2026-12-22, schematic blocks with
-the extracted array). `make
-drift-seeds` on that commit tracked on all sixteen runs, -0.144 to +0.272 mV.
+A tracking decision that flips at R7 moves the array's rest about 0.6 us
+before the sampling switch opens. The held bench (`benches/held.py`) runs the
+whole coder with the trim loaded through eight frames: two at zero input, a
+flip to each side with a frame at the same input and no flip beside it, and an
+810 Hz tone at -10 dBm0 crossing zero 20 ns after R7 in each direction. It
+integrates by Gear and steps every opening with a breakpoint every 10 ns, which
+resolves the opening where the trapezoidal rule rang on the floating top plate
+(`doc/simulation.rst`), and it measures the held top as `top` - AGND averaged
+from 1 to 3 us after the opening, less the input (`vin` - AGND) at the
+opening, since the comparator weighs `top` against AGND at the trials. In the
+CI above zero input held within 0.19 to 4.92 uV of the input and coded zero
+at every corner, and the crossing cases stayed within 0.60 allowance. After a
+flip to the positive side the held top moved by +44.5 uV at tt, +35.1 at
+slow_cold and +52.0 at fast_hot, and to the negative side by -4.7 to -9.6 uV
+(`make held-scatter` on the same circuits, 2026-12-22). In those traces the
+rest move kicks AGND by -0.45 mV on its 50 pF, then +0.2 mV, and +22 to +25 uV
+is still there at the opening, which the held sample keeps. The likely path is
+the gate charge of the comparator's AGND-side input device as its tail follows
+the lifted `top`; no run has isolated it yet. Four attempts are recorded in `doc/failures.rst` ("The held top
+moved after a flip at R7"), and row `held_flip_shift` stays in
+`signoff/pending`. `make held-scatter` reran the held bench with the bridges'
+delays moved from 0.2 to 0.3 ns, which the circuit does not see: no held figure
+moved by more than 0.33 uV against AGND (2026-12-22, on the circuits of commit
+0b270ca, which a0bf1cc keeps).
 
-The two missed rows are project rows on the sampling switch's device voltages.
-At fast_hot their limit equals the supply, so any device that a rail-to-rail
-edge drives sees the supply plus the edge's overshoot; each carries its three
-attempts as `out_of_reach` records (`doc/attempts/`) and stands in
-`signoff/pending` with its best figure.
-The whole `.ci/run` of commit 6e94d9e took 81 min 49 s of wall time and 571
-CPU-minutes alone on 8 cores, against 30 minutes and 200 CPU-minutes
-(`/usr/bin/time -v`: 34102 s user, 143 s system); commit 7655338 took 71
-minutes and 499 CPU-minutes, and be3d3ca 32 minutes and 217. The held votes, the
-finer trim and the latch fixes cost that time. A profile of the coder deck puts
-four fifths of it in device evaluation, at about 16 ms a time point whatever the
-solver setting (`doc/failures.rst`), and the row ci_time stays open in
-`signoff/pending`.
+The long whole-coder and cal-core decks (coder, tone, cal, drift, power_up,
+reset) keep the trapezoidal rule and step across each opening in one time
+point, so their held samples carry a solver shift of some +21 to +60 uV, and
+the offset rows carry it too (pending row `opening_step`). The levels bench
+steps every opening of both of its decks with one setting, and refuses to
+combine decks run with different ones.
+
+`make idle-seeds` (the zero-input bench, whole coder after its own calibration,
+six frames at AGND, on the eight mismatch seeds at each of the three corners;
+`signoff sim benches/idle_seeds.toml idle --corner tt,slow_cold,fast_hot
+--samples 8 -j 8` on commit a0bf1cc, 2026-12-22 23:30 to 2026-12-23 00:10 UTC,
+beside a levels run until 23:54 UTC; schematic blocks, extracted array) coded zero in all
+144 frames. That deck keeps the trapezoidal rule, and its held top sat +35.0 to
++37.8 uV above the input at tt, +10.4 to +65.4 at slow_cold and +58.0 to +61.0
+at fast_hot, the solver shift of the pending row `opening_step`. `make
+levels-seeds` has not been run on this design; it is in `signoff/pending`.
+
+### Run time
+
+The `.ci/run` above took 41 min 40 s of wall time and 274.3 CPU-minutes
+(`/usr/bin/time -v`: 16384 s user, 74 s system). The reference deck
+(the switch bench of commit d70ebec at tt, as signoff wrote it, timed alone on
+the same machine on 2026-12-22 at 21:38 to 21:41 UTC) took 61.6, 61.1 and 50.0 CPU-s, median 61.1 s, so the CI cost
+269 reference units against a budget of 120. The same CI with bypass in the
+coder and tone decks (commit 6066a4d, 21:41 to 22:30 UTC) cost 288 units and
+failed a coder code under bypass (`doc/simulation.rst`, "Device bypass in the
+coder bench"). `.ci/run` prints the work of every ngspice run by bench from
+its `rusage` report (`tools/sim_work.py`); for a0bf1cc:
+
+| bench | runs | accepted points | rejected | Newton iterations |
+|---|---|---|---|---|
+| cal | 24 | 600,820 | 198,275 | 4,098,114 |
+| levels | 39 | 625,753 | 101,518 | 2,613,506 |
+| model | 33 | 340,064 | 38,314 | 1,129,456 |
+| model, planted fault rstring_top_on_vdd | 33 | 340,262 | 38,320 | 1,131,850 |
+| coder | 3 | 164,282 | 51,329 | 1,067,421 |
+| drift | 12 | 148,338 | 46,433 | 1,027,822 |
+| held | 6 | 160,733 | 52,163 | 995,609 |
+| switch | 3 | 155,297 | 34,590 | 649,891 |
+| tone | 1 | 35,442 | 11,150 | 244,662 |
+| reset, power_up | 2 | 50,034 | 16,104 | 346,736 |
+| agnd_loop (with its fault), startup, bias_loop | 12 | 38,714 | 94 | 80,580 |
+| total | 168 | 2,659,739 | 588,290 | 13,385,647 |
+
+By the runs' own elapsed times, levels took 38 % of the simulation, the coder
+15 %, the model 14 % (and 6 % more under its planted fault), cal 12 %, held
+4 %, drift and tone 4 % each. The levels bench repeats every block run of the
+model bench, the flip run included (500 to 650 s of elapsed time in each
+levels run), and its forced deck simulates 16 frames of the whole coder. The row
+`ci_time` stays open in `signoff/pending` (`doc/simulation.rst`, "Run time").
+
 At the crossings of the ranges (ss at 1.62 V and -40 C, ff at 1.62 V and 125 C,
 and both process corners with the passives crossed) every block kept working
 and no row that held at the sign-off corners missed (`doc/crossings.rst`,
@@ -231,10 +258,12 @@ every configuration):
 `make test` runs the unit tests of the measurement code and the model alone.
 `make rtl-bench` and `make reset-x` run the controller's own testbenches in
 Icarus around the real-number model (`doc/model.rst`). Sweeps too long for
-CI are make targets: `make drift-seeds`, `make levels-seeds` and `make idle-seeds`
-(the drift, levels and zero-input benches on the eight mismatch seeds at tt) and
-`make crossings` (each block's
-shortest bench at the crossings of the ranges, see `doc/crossings.rst`).
+CI are make targets: `make drift-seeds` (the drift bench on the eight mismatch
+seeds at tt), `make levels-seeds` (the levels bench on the eight seeds at tt and
+slow_cold), `make idle-seeds` (the zero-input bench on the eight seeds at the
+three corners), `make held-scatter` (the held bench at the three corners, rerun
+with the bridges' delays moved) and `make crossings` (each block's shortest bench
+at the crossings of the ranges, see `doc/crossings.rst`).
 
 ## Layout of the repository
 
@@ -247,7 +276,7 @@ shortest bench at the crossings of the ranges, see `doc/crossings.rst`).
 | `flow/` | the controller's configuration, constraints and scripts for OpenROAD-flow-scripts (`make flow`, see `doc/flow.rst`) |
 | `layout/` | the klayout.db script that draws the array, and the script of its picture |
 | `benches/` | ngspice decks and their scripts; `harness.spice` holds the bench's reference, clock and loads, `power_on.spice` its supply and power-on reset |
-| `tools/` | the ideal G.711 coder, the decision-level extractor and comparison, the frame reader, the settling measurement, the gain and SNDR of a tone record, the reader of the flow's figures and the datasheet's row table |
+| `tools/` | the ideal G.711 coder, the decision-level extractor and comparison, the frame reader, the settling measurement, the gain and SNDR of a tone record, the C-message weighting, the reader of the flow's figures, the datasheet's row table and the table of simulation work that CI prints |
 | `tests/` | unit tests; `tests/cases/` own inputs, `tests/faults/` planted faults |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | the datasheet with its generated row and code tables and plots (`doc/plots.py` draws them from a CI run's levels and model folders), design review table, failure notes, crossings, model, flow, and the array's and controller's pictures |
+| `doc/` | the datasheet with its generated row and code tables and plots (`doc/plots.py` draws them from a CI run's levels and model folders), design review table, the circuit's failure notes (`doc/failures.rst`), the simulator's settings and traps (`doc/simulation.rst`), crossings, model, flow, and the array's and controller's pictures |
