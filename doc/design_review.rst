@@ -344,8 +344,10 @@ array was extracted.
      - One integration setting for every opening of every deck whose figures
        are combined, the calibration votes included.
      - The levels bench, which refuses decks of mixed settings;
-       ``make levels-seeds`` at tt and slow_cold, not yet run on this design
-       (pending row ``levels_seeds``).
+       ``make levels-seeds`` at tt and slow_cold, not run whole on this
+       design: at slow_cold seeds 6 and 3 put a first level outside 0.6 to
+       1.4 units (0.09 and 0.54 units negative), the others inside (pending
+       row ``levels_seeds``).
    * - 33
      - The held-top rows read one instant, and a change of the bridges' delay
        alone moved ``top`` by up to 11 uV there (coder deck at tt, commit
