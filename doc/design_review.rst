@@ -345,9 +345,9 @@ array was extracted.
        are combined, the calibration votes included.
      - The levels bench, which refuses decks of mixed settings;
        ``make levels-seeds`` at tt and slow_cold, not run whole on this
-       design: at slow_cold seeds 6 and 3 put a first level outside 0.6 to
-       1.4 units (0.09 and 0.54 units negative), the others inside (pending
-       row ``levels_seeds``).
+       design: at slow_cold seeds 6, 8 and 3 put a first level outside 0.6
+       to 1.4 units (0.09 negative, 1.62 positive, 0.54 negative), the others
+       inside (pending row ``levels_seeds``).
    * - 33
      - The held-top rows read one instant, and a change of the bridges' delay
        alone moved ``top`` by up to 11 uV there (coder deck at tt, commit

@@ -303,20 +303,20 @@ source, or ``top`` and AGND
 both have to settle before the opening without a later one. Row
 ``held_flip_shift`` stays in ``signoff/pending`` with these figures.
 
-Seeds 6 and 3 put a first level outside 0.6 to 1.4 units at slow_cold (open)
------------------------------------------------------------------------------
+Seeds 6, 8 and 3 put a first level outside 0.6 to 1.4 units at slow_cold (open)
+--------------------------------------------------------------------------------
 
-The levels bench on the mismatch seeds at slow_cold (commit a0bf1cc,
-2026-12-23, schematic blocks with the extracted array; nominal devices and
-seeds 1 to 7) put seed 6's first levels from zero input at 1.86 units positive
-and 0.09 negative, and seed 3's negative one at 0.54. Both seeds' calibrated
-offsets in that bench, +0.066 and +0.034 mV, are more than a trim step (29 uV)
-from zero, where the other six runs sit within -0.014 to +0.006 mV, and the two
-first levels move apart by about twice the offset, as a tracking decision left
-off centre moves them. The calibration trims the decision on held votes, and
-the offset is read at the tracking decision, so a held shift at the votes that
+The levels bench on the eight mismatch seeds at slow_cold (commit a0bf1cc,
+2026-12-23, schematic blocks with the extracted array) put seed 6's first
+levels from zero input at 1.86 units positive and 0.09 negative, seed 8's
+positive one at 1.62 and seed 3's negative one at 0.54. Their calibrated
+offsets in that bench, +0.066, +0.042 and +0.034 mV, are more than a trim step
+(29 uV) from zero, where the other six runs sit within -0.014 to +0.006 mV, and
+each first level moves by about the offset, as a tracking decision left off
+centre moves them. The calibration trims the decision on held votes, and the
+offset is read at the tracking decision, so a held shift at the votes that
 differs on these seeds would leave this much. The cal-core deck keeps the
 trapezoidal rule with its openings stepped, which still rang after the stepped
 window in the held deck (*Simulation*), so the circuit and the solver have not
-been told apart. The zero-input bench coded zero on both seeds at slow_cold.
-Pending row ``levels_seeds``.
+been told apart. The zero-input bench coded zero on all three seeds at
+slow_cold. Pending row ``levels_seeds``.

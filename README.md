@@ -187,16 +187,16 @@ beside a levels run until 23:54 UTC; schematic blocks, extracted array) coded ze
 at fast_hot, the solver shift of the pending row `opening_step`.
 
 `make levels-seeds` was not run whole on this design. The levels bench on the
-seeds at slow_cold alone (`signoff sim signoff/dromu.toml levels --corner
-slow_cold --samples 8 -j 8` on commit a0bf1cc, from 2026-12-23 00:12 UTC;
-schematic blocks, extracted array) finished the nominal devices and seeds 1 to
-7. Each polarity's first level from zero input lay within 0.6 to 1.4 units on
-six of them; seed 6 put them at 1.86 and 0.09 units and seed 3 the negative one
-at 0.54, with a calibrated offset of +0.066 and +0.034 mV in that bench against
--0.014 to +0.006 mV on the others. Whether the calibration's held votes or the
-solver left that offset was not isolated. Every other levels figure stayed
-within its row. The row `levels_seeds` in `signoff/pending` holds the figures;
-tt was not run.
+eight seeds at slow_cold alone (`signoff sim signoff/dromu.toml levels --corner
+slow_cold --samples 8 -j 8` on commit a0bf1cc, 2026-12-23 00:12 to 00:48 UTC;
+schematic blocks, extracted array) put each polarity's first level from zero
+input within 0.6 to 1.4 units for the nominal devices and five seeds. Seed 6
+put them at 1.86 and 0.09 units, seed 8 the positive one at 1.62 and seed 3 the
+negative one at 0.54, with calibrated offsets of +0.066, +0.042 and +0.034 mV in
+that bench against -0.014 to +0.006 mV on the others. Whether the calibration's
+held votes or the solver left that offset was not isolated; the zero-input
+bench coded zero on all three. Every other levels figure stayed within its row.
+The row `levels_seeds` in `signoff/pending` holds the figures; tt was not run.
 
 ### Run time
 
