@@ -408,8 +408,8 @@ TRACK_ON_S = 0.2e-6
 HELD_START_S = 1e-6           # after the opening
 HELD_LENGTH_S = 2e-6
 # A frame here runs from F0 to F8 only: the selects come from sources, so the
-# trials after F8 add nothing, and 9 clocks a frame take 0.56 of the solver
-# work of 16.
+# trials after F8 add nothing. At tt, 9 clocks a frame gave the same shifts as
+# 16 (-9.71 and +54.19 uV) in 0.66 of the Newton iterations.
 FRAME_CLOCKS = 9
 KICK_BEFORE_OPENING_S = 20e-9  # the series gate's own step at the opening is not a kick
 SIDES = {1: ("vref", 15), -1: ("vss", 1)}  # binary plates' leg, bias capacitor's tap
@@ -517,7 +517,7 @@ def flip():
         kick = after * values[f"kick_{name}"]
         if (before != after and kick < 0.1) or (before == after and kick > 0.05):
             sys.exit(f"model parameters, flip: top went {values[f'kick_{name}']:+.3f} V from the input between R7 "
-                     f"and the opening in the {name} frame")
+                     f"and 20 ns before the opening in the {name} frame")
     if max(delays) - min(delays) > 10e-9:
         sys.exit("model parameters, flip: the frames opened " + ", ".join(f"{delay * 1e9:.1f}" for delay in delays)
                  + " ns after R7")

@@ -302,7 +302,8 @@ array was extracted.
      - serious
      - The held figures come from the held bench, a short whole-coder deck
        integrated by Gear with every opening stepped, which holds the top at
-       zero input within +0.2 to +4.9 uV over the corners (*Simulation*, "The
+       zero input within +0.2 to +4.9 uV over the corners (``make
+       held-scatter``, 2026-12-22, extracted array; *Simulation*, "The
        trapezoidal rule rings on the floating top plate"). The long decks keep
        the trapezoidal rule, and the pending row ``opening_step`` stays until
        the held rows are all met.
