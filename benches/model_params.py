@@ -126,8 +126,9 @@ def array():
 # The noise is the preamp's output noise over all frequencies, which the latch
 # samples, over its gain: an estimate, since ngspice has no noise analysis of a
 # clocked circuit. Only the comparator's own generators count. What reaches
-# AGND from the buffer and its bias is kept apart, because AGND moves the
-# sample and the decisions alike below the frame rate.
+# AGND from the buffer and its bias is kept apart and left out of the model,
+# although it differs between the sample and the trials and reaches every
+# decision.
 NOISE_GROUPS = ("xcmp",)
 
 

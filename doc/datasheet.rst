@@ -29,13 +29,13 @@ Pins
      - 1.62 to 1.98 V
    * - vin
      - analog in
-     - AGND +- 0.6 V, from a source of up to 1 kOhm
+     - AGND +- 0.6 V, from a source of up to 1 kOhm that returns its current to vss, not through agnd
    * - vref
      - analog in
      - 0.6 V reference; the string and the trim unit draw about 4 uA
    * - agnd
      - analog out
-     - VDD/2, for a load of up to 50 pF and 100 kOhm
+     - VDD/2, for a load of up to 50 pF and 100 kOhm to vss
    * - clk
      - in
      - 128 kHz, 50 % duty
@@ -193,9 +193,10 @@ and are recorded as out of reach with their attempts (``doc/attempts/``). The
 third, ``held_flip_shift``, is the shift of the held sample after a tracking
 decision that flips to the positive side at R7, 35 to 52 uV against 10 uV
 (*Design failures*, "The held top moved after a flip at R7"). The commits after
-a0bf1cc change only the documents, the reasons in ``signoff/pending``, a
-comment in ``model/dromu_model.sv`` and one line of ``tools/datasheet_rows.py`` (the held bench's rows are labelled as on
-the extracted array).
+a0bf1cc change only the documents, the pending list, comments in
+``model/dromu_model.sv`` and ``benches/model_params.py``, one error message in
+``benches/model_params.py`` and one line of ``tools/datasheet_rows.py`` (the
+held bench's rows are labelled as on the extracted array).
 
 .. include:: rows.rst
 
@@ -225,11 +226,19 @@ long to run on transistors:
 
 .. image:: sd_cmessage.png
 
-The SNDR falls short of the ideal coder's on the same samples by at most
-0.49 dB between +3 and -30 dBm0 (slow_cold; 0.47 dB at tt), within the stretch
-goal of 1 dB, and the C-message S/D by at most 0.34 dB (fast_hot). The idle
-channel noise after the coder's own calibration, input at AGND, is 8.9
+At the levels measured (+3, 0 and -5 to -30 dBm0 in 5 dB steps) the SNDR falls
+short of the ideal coder's on the same samples by at most 0.49 dB (slow_cold;
+0.47 dB at tt), within the stretch goal of 1 dB, and the C-message S/D by at
+most 0.34 dB (fast_hot). The stretch row is missed near -9 dBm0. There the
+tone's peak (2010 units) lies 5 units below the lower end point of segment 6
+(2015 units), and the coder's levels lie 0.06 to 0.07 dB below those of G.711
+(its full-scale gain), so the samples near the peak are coded in segment 6
+while the ideal coder keeps them in segment 5. The row stays open in
+``signoff/pending`` as ``sndr_stretch_between_levels``.
+
+The idle channel noise after the coder's own calibration, input at AGND, is 8.9
 dBrnC0 at tt, 5.7 at slow_cold and 11.1 at fast_hot (limit 12), with the held
 shifts after a flip at R7 from the model's block runs (+54 uV to the positive
-side at tt, +66 uV at fast_hot). The plots are drawn by ``doc/plots.py`` from the levels run at fast_hot
+side at tt, +66 uV at fast_hot). These figures hold the comparator noise and
+kT/C alone; the AGND noise that reaches the decisions is not included. The plots are drawn by ``doc/plots.py`` from the levels run at fast_hot
 and the model run at tt of the CI run above.

@@ -389,3 +389,10 @@ array was extracted.
        2026-12-22).
      - Project row ``crossing_miss`` (held bench, every corner, crossing 20 ns
        after R7, rising and falling); the model's opening delay per corner.
+   * - 36
+     - Pin tables allowed an input floating on agnd, which miscoded frames,
+       and AGND's load to vdd, starving the buffer. Idle figures omit
+       AGND's noise. The stretch row misses near -9 dBm0.
+     - serious
+     - Documents narrowed.
+     - Pin tables; pending row ``sndr_stretch_between_levels``.

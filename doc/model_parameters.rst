@@ -80,8 +80,11 @@ The noise is an estimate. ngspice has no noise analysis of a clocked circuit, so
 the run takes the preamp at rest with the clock low and refers the noise that the
 latch would sample to its input. The AGND buffer and the bias block put their own
 noise on AGND, which reaches the comparator's other input. That share is written
-in the parameter file's header and left out of ``noise``, because AGND moves the
-sample and the decisions alike below the frame rate.
+in the parameter file's header and left out of ``noise``, so the model does not
+carry it. It still differs between the sample and the trials and reaches every
+decision, because AGND's noise runs above the divider's filter corner (250 kOhm
+against 5 pF) up to the follower's bandwidth, while the trials follow the sample
+by about one to eight clocks.
 
 The flip run integrates by Gear, because the trapezoidal rule rings on the
 floating top plate after the opening, and steps every opening as the

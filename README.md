@@ -62,9 +62,9 @@ sign is the tracking decision, so it carries the pedestal, within the offset row
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| vin | analog in | AGND +- 0.6 V |
+| vin | analog in | AGND +- 0.6 V, from a source of up to 1 kOhm that returns its current to vss, not through agnd |
 | vref | analog in | 0.6 V referred to vss |
-| agnd | analog out | VDD/2, for a load of up to 50 pF and 100 kOhm |
+| agnd | analog out | VDD/2, for a load of up to 50 pF and 100 kOhm to vss |
 | clk | in | 128 kHz, 50% duty |
 | rst_n | in | asynchronous reset, active low |
 | code[7:0] | out | G.711 mu-law character, as transmitted |
@@ -89,10 +89,10 @@ UTC). It exited 0: `signoff run signoff/cap_array.toml` ended SIGNOFF PASS, and
 `signoff run signoff/dromu.toml` SIGNOFF OPEN, with every row measured, 39 of
 42 met, all three planted faults caught, and the three missed rows in
 `signoff/pending`. The commits after a0bf1cc change only the documents, the
-reasons in `signoff/pending`, a comment in `model/dromu_model.sv` and one line
-of `tools/datasheet_rows.py`, which
-now counts the held bench among those on the extracted array (its tests passed
-here; no CI has run on it). The datasheet (`doc/datasheet.rst`) gives every row at each corner with its margin.
+pending list, comments in `model/dromu_model.sv` and `benches/model_params.py`,
+one error message in `benches/model_params.py` and one line of
+`tools/datasheet_rows.py`, which now counts the held bench among those on the
+extracted array, so the figures here are those of a0bf1cc's CI. The datasheet (`doc/datasheet.rst`) gives every row at each corner with its margin.
 
 | row | limit | figure | where it comes from |
 |---|---|---|---|
@@ -130,8 +130,8 @@ here; no CI has run on it). The datasheet (`doc/datasheet.rst`) gives every row 
 | worst gate to bulk of an off device at fast_hot | 1.98 V | 1.9805 V, missed | switch bench |
 | parasitic of `top` in the drawn array | 120 fF | 38.3 fF | `signoff/cap_array.toml`, every corner |
 | gain tracking, 810 Hz from +3 to -40 dBm0 | 0.1 dB | 0.036 dB | model bench, 2000 frames a level |
-| SNDR shortfall against an ideal mu-law coder, +3 to -30 dBm0, stretch | 1 dB | 0.47 dB at tt, 0.49 at slow_cold, 0.45 at fast_hot, met | model bench |
-| C-message idle channel noise after calibration, input at AGND | 12 dBrnC0 | 8.92 (tt), 5.71 (slow_cold), 11.06 (fast_hot) | model bench |
+| SNDR shortfall against an ideal mu-law coder at +3, 0 and -5 to -30 dBm0 in 5 dB steps, stretch | 1 dB | 0.47 dB at tt, 0.49 at slow_cold, 0.45 at fast_hot at those levels; missed near -9 dBm0, where the coder's gain moves the tone's peak across the lower end point of segment 6 (pending row `sndr_stretch_between_levels`) | model bench |
+| C-message idle channel noise after calibration, input at AGND | 12 dBrnC0 | 8.92 (tt), 5.71 (slow_cold), 11.06 (fast_hot) | model bench; comparator noise and kT/C alone; the AGND noise that reaches the decisions is not included |
 | model against transistors, segments 4 to 7 | 0.5 step | 0.044 step (tt) | levels bench, model against the extracted array |
 | model against transistors, segments 0 to 3 | 0.3 mV | 0.051 mV (fast_hot) | levels bench |
 | controller's testbench around the model, codes outside their allowance | 0 | 0 of 1866 | rtl_bench, model with `model/nominal.params` in Icarus |
