@@ -232,7 +232,8 @@ short of the ideal coder's on the same samples by at most 0.49 dB (slow_cold;
 most 0.34 dB (fast_hot). The stretch row is missed near -9 dBm0. There the
 tone's peak (2010 units) lies 5 units below the lower end point of segment 6
 (2015 units), and the coder's levels lie 0.06 to 0.07 dB below those of G.711
-(its full-scale gain), so the samples near the peak are coded in segment 6
+(the full-scale gain of the levels bench in the CI run above, extracted
+array), so the samples near the peak are coded in segment 6
 while the ideal coder keeps them in segment 5. The row stays open in
 ``signoff/pending`` as ``sndr_stretch_between_levels``.
 
